@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := bias error_amp feedforward_amp summing_amp trim_bank pass_stage
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists $(CELLS) test unit signoff whole clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+$(CELLS): %: build/%.spice
+
+# xschem exits 1 with no netlist when HOME has no .xschem, so that folder is made first
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build $<
+	@test -s $@
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/padripple.toml
+
+test: unit signoff
+
+whole: netlists
+	signoff sim signoff/padripple.toml whole --corner tt
+
+clean:
+	rm -rf build
