@@ -10,7 +10,7 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VIN}
-T {2/2 unit, takes the 1.5 uA sink} -60 -350 0 0 0.2 0.2 {}
+T {2/2 unit, takes the 1 uA sink} -60 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MT1[19:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=ib}

@@ -1,0 +1,50 @@
+* padripple dropout at 10 mA
+
+vsupply supply 0 1.8
+vcorner corner 0 {vdd}
+rsupply supply VIN 0.1
+vss VSS 0 0
+vref ref 0 0.6
+rref ref VREF 10k
+cref VREF VSS 2p
+
+rtrim0 VSS TRIM0 1k
+rtrim1 VSS TRIM1 1k
+rtrim2 VSS TRIM2 1k
+rtrim3 supply TRIM3 1k
+rffen supply FF_EN 1k
+
+cout VOUT esr 1u
+resr esr VSS 50m
+iload VOUT VSS 10m
+
+.include ../spice/ffrc_core.spice
+.include ../spice/padripple.spice
+xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+
+.control
+set noaskquit
+save VOUT VIN corner
+
+* reference value at 1.8 V, and the corner's own supply
+op
+let target = 0.99 * v(VOUT)
+set vout_nominal = "$&v(VOUT)"
+set target = "$&target"
+let supply_corner = v(corner)
+alter vsupply dc = $&supply_corner
+op
+set vout_at_vdd = "$&v(VOUT)"
+
+* sweep down until VOUT leaves regulation
+dc vsupply 1.8 1.2 -0.002
+meas dc vin_dropout find v(VIN) when v(VOUT)=$target fall=1
+meas dc vout_dropout find v(VOUT) when v(VOUT)=$target fall=1
+let dropout_mv = (vin_dropout - vout_dropout) * 1e3
+echo "vout_nominal_v = $vout_nominal"
+echo "vout_at_vdd_v = $vout_at_vdd"
+echo "vin_dropout_v = $&vin_dropout"
+echo "dropout_mv = $&dropout_mv"
+.endc
+
+.end

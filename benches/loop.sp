@@ -1,0 +1,35 @@
+* padripple regulation loop gain, injection between divider tap and error amplifier input
+
+vsupply supply 0 {vdd}
+rsupply supply VIN 0.1
+vss VSS 0 0
+vref ref 0 0.6
+rref ref VREF 10k
+cref VREF VSS 2p
+
+rtrim0 VSS TRIM0 1k
+rtrim1 VSS TRIM1 1k
+rtrim2 VSS TRIM2 1k
+rtrim3 supply TRIM3 1k
+rffen supply FF_EN 1k
+
+cout VOUT esr 1u
+resr esr VSS 50m
+iload VOUT VSS {iload}
+
+.include ../spice/ffrc_core.spice
+.include ../spice/padripple.spice
+xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum sum padripple_open
+
+* the error amplifier input draws no DC, so the 0 V source leaves the operating point alone
+vinject vfb_ea vfb dc 0 ac 1
+
+.control
+set noaskquit
+ac dec 40 1 1g
+let loop_gain = -v(vfb) / v(vfb_ea)
+set wr_singlescale
+wrdata loop.txt loop_gain
+.endc
+
+.end

@@ -1,0 +1,39 @@
+* padripple summing amplifier loop gain, loaded by the pass gate
+
+vsupply supply 0 {vdd}
+rsupply supply VIN 0.1
+vss VSS 0 0
+vref ref 0 0.6
+rref ref VREF 10k
+cref VREF VSS 2p
+
+rtrim0 VSS TRIM0 1k
+rtrim1 VSS TRIM1 1k
+rtrim2 VSS TRIM2 1k
+rtrim3 supply TRIM3 1k
+rffen supply FF_EN 1k
+
+cout VOUT esr 1u
+resr esr VSS 50m
+iload VOUT VSS {iload}
+
+.include ../spice/ffrc_core.spice
+.include ../spice/padripple.spice
+xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum inm padripple_open
+
+* outer loop closed at DC and open in the sweep, so ea_out holds still
+lopen vfb vfb_ea 1e6
+copen vfb_ea VSS 1
+
+* the summing amplifier's inverting gate draws no DC
+vinject inm sum dc 0 ac 1
+
+.control
+set noaskquit
+ac dec 40 1 1g
+let loop_gain = -v(sum) / v(inm)
+set wr_singlescale
+wrdata sa_loop.txt loop_gain
+.endc
+
+.end
