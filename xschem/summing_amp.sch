@@ -80,6 +80,12 @@ C {capa.sym} 1200 -250 0 0 {name=CW value=10f}
 C {lab_pin.sym} 1200 -280 0 1 {name=l49 lab=sum}
 C {lab_pin.sym} 1200 -220 0 1 {name=l50 lab=VSS}
 T {wire-load estimate} 1220 -260 0 0 0.2 0.2 {}
+T {level shift} 1400 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -400 0 0 {name=RG[4:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -430 0 1 {name=l51 lab=sum,nrg[3:0]}
+C {lab_pin.sym} 1400 -370 0 1 {name=l52 lab=nrg[3:0],VSS}
+C {lab_pin.sym} 1380 -400 0 0 {name=l53 lab=VSS}
+T {about 2 R_f to ground: ea_out needs 15 % less for the same pg, which keeps it clear of the error amplifier's tail at ff, 85 C and no load; the feed-forward gain is unchanged} 1420 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -440 0 0 {name=p3 lab=inp}

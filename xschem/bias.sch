@@ -1,0 +1,81 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {beta multiplier} -20 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MP1 L=3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VIN}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=pb}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=pb}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MP2 L=3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l5 lab=VIN}
+C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=pb}
+C {lab_pin.sym} 220 -370 0 1 {name=l7 lab=nb}
+C {lab_pin.sym} 220 -400 0 1 {name=l8 lab=VIN}
+T {4/3 lvt, 1:1: low Vsg leaves headroom at 1.62 V; long L keeps the VIN dependence small} 260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MN2[19:0] L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 1 {name=l9 lab=pb}
+C {lab_pin.sym} -20 -150 0 0 {name=l10 lab=nb}
+C {lab_pin.sym} 20 -120 0 1 {name=l11 lab=ns}
+C {lab_pin.sym} 20 -150 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MN1[4:0] L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -180 0 1 {name=l13 lab=nb}
+C {lab_pin.sym} 180 -150 0 0 {name=l14 lab=nb}
+C {lab_pin.sym} 220 -120 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 220 -150 0 1 {name=l16 lab=VSS}
+T {1.4/3 units, 5 in MN1 and 20 in MN2 (1:4): moderate inversion near 1 uA a unit, so each output unit gives the reference / 5} 260 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -20 0 0 {name=RS[6:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -50 0 1 {name=l17 lab=ns,nrs[5:0]}
+C {lab_pin.sym} 0 10 0 1 {name=l18 lab=nrs[5:0],VSS}
+C {lab_pin.sym} -20 -20 0 0 {name=l19 lab=VSS}
+T {7 units, about 14 kOhm: 4.9 uA at tt, 3.7 to 6.7 uA over the corners} 20 -40 0 0 0.2 0.2 {}
+T {outputs} -20 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MEA L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l20 lab=ib_ea}
+C {lab_pin.sym} -20 200 0 0 {name=l21 lab=nb}
+C {lab_pin.sym} 20 230 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MFF L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l24 lab=ib_ff}
+C {lab_pin.sym} 180 200 0 0 {name=l25 lab=nb}
+C {lab_pin.sym} 220 230 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 220 200 0 1 {name=l27 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSA L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l28 lab=ib_sa}
+C {lab_pin.sym} 380 200 0 0 {name=l29 lab=nb}
+C {lab_pin.sym} 420 230 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=l31 lab=VSS}
+T {one MN1 unit each: 1.0 uA sunk from the block's own 2/2 diode} 0 260 0 0 0.2 0.2 {}
+T {start-up} 700 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MD[3:0] L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 1 {name=l32 lab=VIN,nd[2:0]}
+C {lab_pin.sym} 680 -400 0 0 {name=l33 lab=nb}
+C {lab_pin.sym} 720 -370 0 1 {name=l34 lab=nd[2:0],sx}
+C {lab_pin.sym} 720 -400 0 1 {name=l35 lab=VIN}
+T {0.42/6 x 4 in series: pulls sx to VIN at zero current, 30 nA at tt once running} 760 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS3 L=1.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -280 0 1 {name=l36 lab=sx}
+C {lab_pin.sym} 680 -250 0 0 {name=l37 lab=nb}
+C {lab_pin.sym} 720 -220 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 720 -250 0 1 {name=l39 lab=VSS}
+T {1.5/1.5: overpowers MD by far at the running nb, so sx sits within mV of VSS} 760 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS1 L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -280 0 1 {name=l40 lab=pb}
+C {lab_pin.sym} 980 -250 0 0 {name=l41 lab=sx}
+C {lab_pin.sym} 1020 -220 0 1 {name=l42 lab=nb}
+C {lab_pin.sym} 1020 -250 0 1 {name=l43 lab=VSS}
+T {injector: with sx high it pulls pb down and feeds nb; once running its Vgs is about -0.7 V} 1060 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MK[3:0] L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 1 {name=l44 lab=VIN,nk[2:0]}
+C {lab_pin.sym} 980 -400 0 0 {name=l45 lab=nb}
+C {lab_pin.sym} 1020 -370 0 1 {name=l46 lab=nk[2:0],pb}
+C {lab_pin.sym} 1020 -400 0 1 {name=l47 lab=VIN}
+T {keeper: pulls pb toward VIN while nb is low, against the lvt leakage that can start the core slowly on its own; costs about 1 % of the reference} 1060 -420 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -500 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -440 0 0 {name=p3 lab=ib_ea}
+C {iopin.sym} -300 -410 0 0 {name=p4 lab=ib_ff}
+C {iopin.sym} -300 -380 0 0 {name=p5 lab=ib_sa}
