@@ -23,8 +23,11 @@ build/%.spice: xschem/%.sch
 unit:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs, and the first failure fails the target
 signoff: netlists
-	signoff run signoff/padripple.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 

@@ -28,6 +28,9 @@ xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 vunit unit VSS 0.01
 xunit unit VSS VSS sky130_fd_pr__res_high_po_1p41 L=7.5 mult=1
 
+* the bias core has a zero-current state, so the operating point is steered off it
+.nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
+
 .control
 set noaskquit
 let error = 0
@@ -37,7 +40,7 @@ let headroom = 10
 let rf_peak = 0
 foreach load 0 5e-3 10e-3
   alter iload dc = $load
-  dc vsupply 1.62 1.98 0.01
+  dc vsupply 1.62 1.98 0.04
   let deviation = vecmax(abs(v(VOUT) - 1.2))
   let low = vecmin(v(xdut.xreg.ea_out))
   let high = vecmax(v(xdut.xreg.ea_out))

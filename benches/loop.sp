@@ -24,6 +24,9 @@ xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum sum padrippl
 * the error amplifier input draws no DC, so the 0 V source leaves the operating point alone
 vinject vfb_ea vfb dc 0 ac 1
 
+* the bias core has a zero-current state, so the operating point is steered off it
+.nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
+
 .control
 set noaskquit
 ac dec 40 1 1g

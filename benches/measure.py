@@ -364,3 +364,127 @@ def steps_pct(values):
     changes = np.diff(levels)
     monotonic = bool(np.all(changes > 0) or np.all(changes < 0))
     return steps, monotonic
+
+
+# AC sweep read-out
+
+SAME_FREQUENCY = 1e-6
+
+
+def value_at(freq, values, target):
+    """Return the complex value of a sweep at target Hz.
+
+    A sweep point within SAME_FREQUENCY (relative) of target is taken as it
+    is. Between points the magnitude is interpolated in dB and the phase
+    linearly, both against log frequency, with the phase turning the short
+    way round. A target outside the sweep is an error.
+    """
+    freq, values = _pair(freq, values, "freq", "values", complex_y=True)
+    if freq[0] <= 0:
+        raise MeasureError(f"freq must be positive, starts at {freq[0]!r}")
+    target = _positive(target, "target")
+
+    nearest = int(np.argmin(np.abs(np.log(freq / target))))
+    if abs(freq[nearest] / target - 1.0) <= SAME_FREQUENCY:
+        return complex(values[nearest])
+    if target < freq[0] or target > freq[-1]:
+        raise MeasureError(f"{target:.6g} Hz is outside the sweep ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+
+    index = int(np.searchsorted(freq, target)) - 1
+    low, high = values[index], values[index + 1]
+    if low == 0 or high == 0:
+        raise MeasureError(f"values are zero next to {target:.6g} Hz, so the phase is undefined")
+    fraction = math.log(target / freq[index]) / math.log(freq[index + 1] / freq[index])
+    magnitude = abs(low) ** (1.0 - fraction) * abs(high) ** fraction
+    phase = np.angle(low) + fraction * np.angle(high / low)
+    return complex(magnitude * np.exp(1j * phase))
+
+
+def _transfer(freq, vin, vout):
+    freq, vin = _pair(freq, vin, "freq", "vin", complex_y=True)
+    _, vout = _pair(freq, vout, "freq", "vout", complex_y=True)
+    if np.any(vin == 0):
+        raise MeasureError(f"vin is zero at {freq[np.flatnonzero(vin == 0)[0]]:.6g} Hz")
+    if np.any(vout == 0):
+        raise MeasureError(f"vout is zero at {freq[np.flatnonzero(vout == 0)[0]]:.6g} Hz")
+    return freq, vout / vin
+
+
+def rejection_at_db(freq, vin, vout, target):
+    """Return -20 log10 |vout / vin| in dB at target Hz, read as value_at does."""
+    freq, transfer = _transfer(freq, vin, vout)
+    return -20.0 * math.log10(abs(value_at(freq, transfer, target)))
+
+
+def worst_rejection_db(freq, vin, vout, low, high):
+    """Return (rejection_db, freq_hz) of the least rejection from low to high Hz, both ends included."""
+    freq, transfer = _transfer(freq, vin, vout)
+    low = _positive(low, "low")
+    high = _positive(high, "high")
+    if low >= high:
+        raise MeasureError(f"band {low:.6g} to {high:.6g} Hz is empty")
+
+    # Band ends as value_at reads them, then the points between
+    inside = (freq > low * (1 + SAME_FREQUENCY)) & (freq < high * (1 - SAME_FREQUENCY))
+    points = np.concatenate(([low], freq[inside], [high]))
+    gains = np.concatenate(([value_at(freq, transfer, low)], transfer[inside], [value_at(freq, transfer, high)]))
+    rejection = -20.0 * np.log10(np.abs(gains))
+    worst = int(np.argmin(rejection))
+    return float(rejection[worst]), float(points[worst])
+
+
+# Transient read-out
+
+def first_crossing(t, v, level):
+    """Return the time at which v first reaches level from below, interpolated between samples."""
+    t, v = _pair(t, v, "t", "v")
+    level = _real(level, "level")
+    if v[0] >= level:
+        raise MeasureError(f"v starts at {v[0]:.6g}, already at or above {level:.6g}")
+    above = np.flatnonzero(v >= level)
+    if above.size == 0:
+        raise MeasureError(f"v never reaches {level:.6g} (highest {v.max():.6g})")
+    index = int(above[0])
+    fraction = (level - v[index - 1]) / (v[index] - v[index - 1])
+    return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
+
+
+def settling_time(t, v, final, fraction):
+    """Return the time from which v stays within fraction * |final| of final.
+
+    The exit from the band is interpolated between samples, and t[0] is
+    returned when v never leaves it. A last sample outside the band is an
+    error.
+    """
+    t, v = _pair(t, v, "t", "v")
+    final = _real(final, "final")
+    band = _positive(fraction, "fraction") * abs(final)
+    if band == 0:
+        raise MeasureError("final is zero, so the band has no width")
+    outside = np.abs(v - final) > band
+    if outside[-1]:
+        raise MeasureError(f"v ends at {v[-1]:.6g}, outside {final:.6g} +- {band:.3g}")
+    if not outside.any():
+        return float(t[0])
+    index = int(np.flatnonzero(outside)[-1])
+    edge = final + math.copysign(band, v[index] - final)
+    step = (edge - v[index]) / (v[index + 1] - v[index])
+    return float(t[index] + step * (t[index + 1] - t[index]))
+
+
+def time_mean(t, v, start, stop):
+    """Return the time average of v from start to stop, with the ends interpolated."""
+    t, v = _pair(t, v, "t", "v")
+    start = _real(start, "start")
+    stop = _real(stop, "stop")
+    if stop <= start:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is empty")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(
+            f"window {start:.6g} to {stop:.6g} s is not covered by t ({t[0]:.6g} to {t[-1]:.6g} s)"
+        )
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate((np.interp([start], t, v), v[inside], np.interp([stop], t, v)))
+    area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return float(area / (stop - start))

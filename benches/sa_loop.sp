@@ -28,6 +28,9 @@ copen vfb_ea VSS 1
 * the summing amplifier's inverting gate draws no DC
 vinject inm sum dc 0 ac 1
 
+* the bias core has a zero-current state, so the operating point is steered off it
+.nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
+
 .control
 set noaskquit
 ac dec 40 1 1g

@@ -12,11 +12,17 @@ from benches.measure import (  # noqa: E402
     MeasureError,
     best_code,
     contribution_phase_deg,
+    first_crossing,
     fourier,
     loop_margins,
     read_wrdata,
+    rejection_at_db,
     rejection_db,
+    settling_time,
     steps_pct,
+    time_mean,
+    value_at,
+    worst_rejection_db,
 )
 
 # tran_divider.txt, ac_divider.txt and ac_mixed.txt were written by ngspice 45
@@ -359,3 +365,160 @@ def test_steps_not_monotonic():
 def test_steps_reject(values):
     with pytest.raises(MeasureError):
         steps_pct(values)
+
+
+# value_at
+
+def _pole(freq, corner=1e5, gain=1.0):
+    return gain / (1 + 1j * freq / corner)
+
+
+def test_value_at_between_points_follows_a_pole():
+    freq = _sweep_hz(10.0, 1e7, 40)
+    assert not np.any(np.isclose(freq, 3.3e5, rtol=1e-6))
+    value = value_at(freq, _pole(freq), 3.3e5)
+    assert value == pytest.approx(_pole(3.3e5), rel=2e-4)
+    assert value_at(freq, _pole(freq, gain=2.0), 3.3e5) == pytest.approx(2 * value, rel=1e-12)
+
+
+def test_value_at_takes_a_point_as_it_is():
+    freq = np.array([1e5, 1e6 * (1 + 1e-8), 1e7])
+    values = np.array([1.0, 0.5 - 0.25j, 2.0])
+    assert value_at(freq, values, 1e6) == 0.5 - 0.25j
+
+
+def test_value_at_turns_the_short_way_round():
+    freq = np.array([1e5, 1e6])
+    values = np.exp(1j * np.radians([179.0, -179.0]))
+    middle = value_at(freq, values, math.sqrt(1e5 * 1e6))
+    assert middle == pytest.approx(-1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "freq, values, target",
+    [
+        ([1e5, 1e6], [1.0, 1.0], 2e6),
+        ([1e5, 1e6], [1.0, 1.0], 5e4),
+        ([1e5, 1e6], [0.0, 1.0], 3e5),
+        ([0.0, 1e6], [1.0, 1.0], 3e5),
+        ([1e5, 1e6], [1.0, math.nan], 3e5),
+        ([1e6, 1e5], [1.0, 1.0], 3e5),
+        ([1e5, 1e6], [1.0], 3e5),
+        ([1e5, 1e6], [1.0, 1.0], -1.0),
+    ],
+    ids=["above", "below", "zero", "zero freq", "nan", "falling freq", "short", "negative target"],
+)
+def test_value_at_rejects(freq, values, target):
+    with pytest.raises(MeasureError):
+        value_at(freq, values, target)
+
+
+# rejection_at_db and worst_rejection_db
+
+def test_rejection_at_sign_and_scale():
+    freq = _sweep_hz(1e5, 1e7, 20)
+    vin = np.full(freq.size, 0.9 + 0.1j)
+    assert rejection_at_db(freq, vin, vin / 100, 1e6) == pytest.approx(40.0, abs=1e-9)
+    assert rejection_at_db(freq, vin, vin / 200, 1e6) == pytest.approx(46.0206, abs=1e-4)
+    assert rejection_at_db(freq, vin / 100, vin, 1e6) == pytest.approx(-40.0, abs=1e-9)
+
+
+def _dips(freq, first_hz, first_db, second_hz, second_db):
+    """Output 1e-3 of the input, rising to the given rejection at two narrow dips."""
+    gain = np.full(freq.size, 1e-3 + 0j)
+    for at, level in ((first_hz, first_db), (second_hz, second_db)):
+        gain[np.argmin(np.abs(freq - at))] = 10 ** (-level / 20)
+    return gain
+
+
+def test_worst_rejection_unequal_dips_both_orders():
+    freq = _sweep_hz(1.0, 1e7, 20)
+    vin = np.ones(freq.size, complex)
+    rejection, at = worst_rejection_db(freq, vin, _dips(freq, 100.0, 35.0, 1e5, 45.0), 10.0, 1e6)
+    assert rejection == pytest.approx(35.0) and at == pytest.approx(100.0)
+    rejection, at = worst_rejection_db(freq, vin, _dips(freq, 100.0, 45.0, 1e5, 35.0), 10.0, 1e6)
+    assert rejection == pytest.approx(35.0) and at == pytest.approx(1e5)
+
+
+def test_worst_rejection_ignores_points_outside_the_band():
+    freq = _sweep_hz(1.0, 1e7, 20)
+    vin = np.ones(freq.size, complex)
+    rejection, at = worst_rejection_db(freq, vin, _dips(freq, 2.0, 20.0, 5e6, 20.0), 10.0, 1e6)
+    assert rejection == pytest.approx(60.0) and 10.0 <= at <= 1e6
+
+
+def test_worst_rejection_reads_the_band_end_between_points():
+    freq = np.array([1.0, 100.0, 1e4])
+    vin = np.ones(3, complex)
+    vout = np.array([1e-3, 1e-3, 1e-1], complex)
+    rejection, at = worst_rejection_db(freq, vin, vout, 10.0, 1e3)
+    assert rejection == pytest.approx(40.0, abs=1e-9) and at == pytest.approx(1e3)
+
+
+@pytest.mark.parametrize(
+    "vin, vout, low, high",
+    [
+        ([1.0, 1.0, 1.0], [0.1, 0.1, 0.1], 100.0, 10.0),
+        ([1.0, 1.0, 1.0], [0.1, 0.1, 0.1], 10.0, 1e5),
+        ([1.0, 0.0, 1.0], [0.1, 0.1, 0.1], 10.0, 1e3),
+        ([1.0, 1.0, 1.0], [0.1, 0.0, 0.1], 10.0, 1e3),
+        ([1.0, 1.0], [0.1, 0.1, 0.1], 10.0, 1e3),
+    ],
+    ids=["empty band", "past the sweep", "zero vin", "zero vout", "short vin"],
+)
+def test_worst_rejection_rejects(vin, vout, low, high):
+    with pytest.raises(MeasureError):
+        worst_rejection_db([1.0, 100.0, 1e4], vin, vout, low, high)
+
+
+# first_crossing, settling_time and time_mean
+
+def test_first_crossing_of_a_ramp():
+    t = np.linspace(0, 20e-6, 101)
+    vin = 1.8 * t / 20e-6
+    assert first_crossing(t, vin, 1.62) == pytest.approx(18e-6, rel=1e-9)
+    assert first_crossing([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 1.0, 3.0, 0.0, 3.0], 2.0) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("v", [[1.7, 1.8, 1.9], [0.0, 1.0, 1.5]], ids=["starts above", "never reaches"])
+def test_first_crossing_rejects(v):
+    with pytest.raises(MeasureError):
+        first_crossing([0.0, 1.0, 2.0], v, 1.62)
+
+
+def test_settling_of_an_exponential_from_below_and_above():
+    t = np.linspace(0, 100e-6, 20001)
+    rising = 1.2 * (1 - np.exp(-t / 5e-6))
+    assert settling_time(t, rising, 1.2, 0.01) == pytest.approx(5e-6 * math.log(100), rel=1e-4)
+    falling = 1.2 + 2.4 * np.exp(-t / 5e-6)
+    assert settling_time(t, falling, 1.2, 0.01) == pytest.approx(5e-6 * math.log(200), rel=1e-4)
+
+
+def test_settling_last_exit_counts():
+    t = np.linspace(0, 10.0, 11)
+    v = np.array([0.0, 1.0, 1.0, 1.5, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert settling_time(t, v, 1.0, 0.1) == pytest.approx(3.8)
+    assert settling_time(t, np.ones(11), 1.0, 0.1) == 0.0
+
+
+@pytest.mark.parametrize(
+    "v, final, fraction",
+    [([0.0, 1.0, 1.2], 1.0, 0.1), ([0.0, 1.0, 1.0], 0.0, 0.1), ([0.0, 1.0, 1.0], 1.0, -0.1)],
+    ids=["ends outside", "zero final", "negative fraction"],
+)
+def test_settling_rejects(v, final, fraction):
+    with pytest.raises(MeasureError):
+        settling_time([0.0, 1.0, 2.0], v, final, fraction)
+
+
+def test_time_mean_of_sine_on_level_and_of_a_line():
+    t = _steps()
+    v = 1.2 + 0.1 * np.sin(2 * np.pi * FREQ * t)
+    assert time_mean(t, v, START, START + 10 / FREQ) == pytest.approx(1.2, abs=1e-5)
+    assert time_mean(t, 3 * t, 1e-6, 3e-6) == pytest.approx(6e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(5e-6, 5e-6), (6e-6, 5e-6), (-1e-6, 5e-6), (10e-6, 15e-6)])
+def test_time_mean_rejects_bad_window(start, stop):
+    with pytest.raises(MeasureError):
+        time_mean(_steps(), np.ones(_steps().size), start, stop)

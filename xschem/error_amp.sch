@@ -29,17 +29,17 @@ C {lab_pin.sym} 420 -220 0 1 {name=l15 lab=ea_out}
 C {lab_pin.sym} 420 -250 0 1 {name=l16 lab=tail}
 T {80/2: 160 um2 a device for 1.2 mV offset sigma; a well on VIN would put VIN ripple on ea_out through the well capacitance} 160 -200 0 0 0.2 0.2 {}
 T {mirror load} 160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=MN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=MN1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -80 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 180 -50 0 0 {name=l18 lab=d1}
 C {lab_pin.sym} 220 -20 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 -50 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MN2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MN2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 1 {name=l21 lab=ea_out}
 C {lab_pin.sym} 380 -50 0 0 {name=l22 lab=d1}
 C {lab_pin.sym} 420 -20 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -50 0 1 {name=l24 lab=VSS}
-T {4/1: output reaches 0.3 V with 3 uA at ss, -20 C; L = 1 for gain near 35 dB} 160 10 0 0 0.2 0.2 {}
+T {8/4: 32 um2 keeps the mirror offset under the pair offset; the output still reaches 0.3 V with 3 uA at ss, -20 C} 160 10 0 0 0.2 0.2 {}
 C {capa.sym} 600 -50 0 0 {name=CW value=30f}
 C {lab_pin.sym} 600 -80 0 1 {name=l25 lab=ea_out}
 C {lab_pin.sym} 600 -20 0 1 {name=l26 lab=VSS}

@@ -1,0 +1,238 @@
+"""Testbench decks, ngspice runs and the trim code search shared by the trim and whole benches."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from numbers import Integral, Real
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = (ROOT / "spice" / "ffrc_core.spice", ROOT / "spice" / "padripple.spice")
+
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.8
+RIPPLE_HZ = 1e6
+LOAD_A = 10e-3
+POWER_ON_CODE = 8
+TRIM_PINS = ("TRIM0", "TRIM1", "TRIM2", "TRIM3")
+PIN_ON = "1k"
+PIN_OFF = "1e12"
+
+DONE = "padripple_run_complete"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+# Anything else that ngspice writes to stderr fails the run. A gmin or source
+# stepping that fails is followed by the next method, and by an abort message
+# when none is left, so those lines alone are not failures.
+QUIET = re.compile(r"^\s*$|^Note:|^Warning: (dynamic |true |spice3 )?gmin stepping failed|^Warning: source stepping failed", re.I)
+ALARM = re.compile(r"\berror\b|abort|too small|singular|fatal|no such|not found", re.I)
+
+
+class SimulationError(RuntimeError):
+    """Raised when a run fails or leaves output that cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    directory: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+    missing = [name for name in ENVIRONMENT if not environment.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    corner = Corner(
+        environment["SIGNOFF_CORNER"],
+        Path(environment["SIGNOFF_DIR"]).resolve(),
+        Path(environment["SIGNOFF_HEADER"]).resolve(),
+        Path(environment["SIGNOFF_NETLIST"]).resolve(),
+    )
+    if not corner.directory.is_dir():
+        raise SimulationError(f"{corner.directory}: no such folder")
+    for path in (corner.header, corner.netlist, *LEVELS):
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such file")
+    return corner
+
+
+# Logic pins
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or code not in measure.CODES:
+        raise ValueError(f"trim code must be 0 to 15, got {code!r}")
+
+
+def pin_levels(code, ff_on):
+    """Return {pin: True when tied high} for a trim code and the feed-forward enable."""
+    _check_code(code)
+    levels = {pin: bool(code >> bit & 1) for bit, pin in enumerate(TRIM_PINS)}
+    levels["FF_EN"] = bool(ff_on)
+    return levels
+
+
+def pin_resistors(code, ff_on):
+    """Return the pull-up and pull-down resistor of every logic pin, set for code and ff_on."""
+    lines = []
+    for pin, high in pin_levels(code, ff_on).items():
+        name = pin.lower()
+        lines.append(f"rup_{name} supply {pin} {PIN_ON if high else PIN_OFF}")
+        lines.append(f"rdown_{name} {pin} VSS {PIN_OFF if high else PIN_ON}")
+    return "\n".join(lines)
+
+
+def pin_alters(code=None, ff_on=None):
+    """Return alter commands that move the trim pins to code and FF_EN to ff_on (None leaves them)."""
+    levels = {}
+    if code is not None:
+        levels.update(pin_levels(code, False))
+        levels.pop("FF_EN")
+    if ff_on is not None:
+        levels["FF_EN"] = bool(ff_on)
+    lines = []
+    for pin, high in levels.items():
+        name = pin.lower()
+        lines.append(f"alter rup_{name} r={PIN_ON if high else PIN_OFF}")
+        lines.append(f"alter rdown_{name} r={PIN_OFF if high else PIN_ON}")
+    return "\n".join(lines)
+
+
+# Decks
+
+def bench_deck(corner, title, supply, load, code, ff_on, control, extra=""):
+    """Return a deck of padripple in its bench, with the supply source lines, load and .control body given."""
+    return f"""* {title}
+.include {corner.header}
+.include {corner.netlist}
+.include {LEVELS[0]}
+.include {LEVELS[1]}
+
+* supply and reference
+{supply}
+rsupply supply VIN 0.1
+vss VSS 0 0
+vref ref 0 0.6
+rref ref VREF 10k
+cref VREF VSS 2p
+
+* logic pins
+{pin_resistors(code, ff_on)}
+
+* output
+cout VOUT esr 1u
+resr esr VSS 50m
+{load}
+
+xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+{extra}
+.control
+set num_threads=1
+{control}
+echo {DONE}
+.endc
+
+.end
+"""
+
+
+def log_problems(stdout, stderr):
+    """Return the lines of an ngspice run that show a failure, and a note if the run did not finish."""
+    problems = [line.strip() for line in stderr.splitlines() if not QUIET.search(line)]
+    problems += [line.strip() for line in stdout.splitlines() if ALARM.search(line)]
+    if DONE not in stdout.split():
+        problems.append("the run did not reach its end")
+    return problems
+
+
+def run_ngspice(corner, name, deck, outputs):
+    """Run deck as NAME.sp in the corner's folder and check the log and that every output was written."""
+    folder = corner.directory
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, check=False
+        )
+    except OSError as err:
+        raise SimulationError(f"cannot start ngspice: {err}") from None
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + "\n--- stderr ---\n" + result.stderr)
+
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    problems = log_problems(result.stdout, result.stderr)
+    if problems:
+        raise SimulationError(f"{name}: {problems[0]!r}, see {log}")
+    absent = [output for output in outputs if not (folder / output).is_file()]
+    if absent:
+        raise SimulationError(f"{name}: no {', '.join(absent)}, see {log}")
+
+
+# Trim code search
+
+def search_file(code):
+    return f"search_{code:02d}.txt"
+
+
+def search_deck(corner):
+    """Return the deck that sweeps every trim code at 1 MHz, at 27 C and 1.8 V whatever the corner."""
+    steps = [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
+    for code in measure.CODES:
+        steps += [
+            f"* code {code}",
+            pin_alters(code),
+            f"ac lin 3 {RIPPLE_HZ / 2:g} {RIPPLE_HZ * 1.5:g}",
+            f"wrdata {search_file(code)} v(VIN) v(VOUT)",
+        ]
+    return bench_deck(
+        corner,
+        f"padripple trim code search at {SEARCH_TEMP} C and {SEARCH_VDD} V, {LOAD_A * 1e3:g} mA",
+        "vsupply supply 0 dc {vdd} ac 1",
+        f"iload VOUT VSS {LOAD_A:g}",
+        POWER_ON_CODE,
+        True,
+        "\n".join(steps),
+    )
+
+
+def read_search(folder):
+    """Return {code: rejection in dB at 1 MHz} from the search files in folder."""
+    rejection = {}
+    for code in measure.CODES:
+        freq, vectors = measure.read_wrdata(Path(folder) / search_file(code), ["v(VIN)", "v(VOUT)"])
+        rejection[code] = measure.rejection_at_db(freq, vectors["v(VIN)"], vectors["v(VOUT)"], RIPPLE_HZ)
+    return rejection
+
+
+def search_code(corner, report):
+    """Run the search and return (code, at_end) from measure.best_code; report(text) takes the table."""
+    run_ngspice(corner, "search", search_deck(corner), [search_file(code) for code in measure.CODES])
+    rejection = read_search(corner.directory)
+    code, at_end = measure.best_code(rejection)
+    for candidate, value in rejection.items():
+        mark = " <" if candidate == code else ""
+        report(f"search code {candidate:2d}: {value:8.3f} dB{mark}")
+    return code, at_end
+
+
+def figure(name, value):
+    """Return a 'name = number' line, refusing a value that is not a finite number."""
+    if isinstance(value, (bool, np.bool_)):
+        return f"{name} = {int(value)}"
+    if isinstance(value, Integral):
+        return f"{name} = {int(value)}"
+    if not isinstance(value, Real) or not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is {value!r}, not a finite number")
+    return f"{name} = {float(value):.6g}"

@@ -1,0 +1,387 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import search, trim, whole  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+from benches.search import Corner, SimulationError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def _write_wrdata(path, scale, vectors):
+    """Write vectors as ngspice's wrdata does: x value per real vector, x re im per complex one."""
+    rows = []
+    for index, x in enumerate(scale):
+        fields = []
+        for vector in vectors:
+            value = vector[index]
+            fields.append(x)
+            if np.iscomplexobj(vector):
+                fields += [value.real, value.imag]
+            else:
+                fields.append(value)
+        rows.append("".join(f" {field: .8e}" for field in fields))
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+# Corner from the environment
+
+def _environment(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return {
+        "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+    }
+
+
+def test_corner_from_environment(tmp_path):
+    corner = search.corner_from_environment(_environment(tmp_path))
+    assert corner.name == "tt" and corner.directory == tmp_path.resolve()
+    assert corner.netlist == (tmp_path / "cells.spice").resolve()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"])
+def test_corner_needs_every_variable(tmp_path, name):
+    environment = _environment(tmp_path)
+    del environment[name]
+    with pytest.raises(SimulationError, match=name):
+        search.corner_from_environment(environment)
+
+
+def test_corner_needs_the_files(tmp_path):
+    environment = _environment(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(SimulationError, match="no such file"):
+        search.corner_from_environment(environment)
+
+
+# Logic pins
+
+def test_pin_levels_follow_the_code():
+    assert search.pin_levels(8, True) == {"TRIM0": False, "TRIM1": False, "TRIM2": False, "TRIM3": True, "FF_EN": True}
+    assert search.pin_levels(5, False) == {"TRIM0": True, "TRIM1": False, "TRIM2": True, "TRIM3": False, "FF_EN": False}
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.0, True, "8"])
+def test_pin_levels_reject_bad_code(code):
+    with pytest.raises(ValueError):
+        search.pin_levels(code, True)
+
+
+def test_pin_resistors_tie_each_pin_one_way():
+    lines = search.pin_resistors(1, False).splitlines()
+    assert "rup_trim0 supply TRIM0 1k" in lines and "rdown_trim0 TRIM0 VSS 1e12" in lines
+    assert "rup_trim3 supply TRIM3 1e12" in lines and "rdown_trim3 TRIM3 VSS 1k" in lines
+    assert "rup_ff_en supply FF_EN 1e12" in lines and "rdown_ff_en FF_EN VSS 1k" in lines
+    assert sum(line.endswith(" 1k") for line in lines) == 5 and len(lines) == 10
+
+
+def test_pin_alters_move_only_what_is_given():
+    assert search.pin_alters(ff_on=False).splitlines() == ["alter rup_ff_en r=1e12", "alter rdown_ff_en r=1k"]
+    lines = search.pin_alters(6).splitlines()
+    assert len(lines) == 8 and not any("ff_en" in line for line in lines)
+    assert "alter rup_trim1 r=1k" in lines and "alter rdown_trim0 r=1k" in lines
+
+
+# Decks
+
+CORNER = Corner("tt", Path("/run"), Path("/run/header.spice"), Path("/run/cells.spice"))
+
+
+def test_search_deck_runs_every_code_at_27_c_and_1v8():
+    deck = search.search_deck(CORNER)
+    assert ".include /run/header.spice\n.include /run/cells.spice\n" in deck
+    for level in search.LEVELS:
+        assert f".include {level}\n" in deck and level.is_absolute()
+    assert "option temp=27\nalter vsupply dc=1.8\n" in deck
+    assert deck.count("ac lin 3 500000 1.5e+06") == 16
+    assert all(f"wrdata search_{code:02d}.txt v(VIN) v(VOUT)" in deck for code in range(16))
+    assert "set num_threads=1" in deck and f"echo {search.DONE}" in deck
+    assert "rsupply supply VIN 0.1" in deck and "iload VOUT VSS 0.01" in deck
+
+
+def test_corner_deck_keeps_the_corner_and_restores_ff():
+    deck = trim.corner_deck(CORNER, 11)
+    assert "option temp" not in deck and "alter vsupply" not in deck
+    assert "rup_trim0 supply TRIM0 1k" in deck and "rup_trim2 supply TRIM2 1e12" in deck
+    control = deck[deck.index(".control") :]
+    off = control.index("wrdata ac_ff_off.txt")
+    assert control.index("alter rup_ff_en r=1k", off) < control.index("wrdata bank_00.txt")
+    assert control.count(trim.SWEEP) == 2 and control.count(trim.BANK_SWEEP) == 16
+
+
+def test_transient_deck_has_ramp_ripple_load_and_divider():
+    deck = whole.transient_deck(CORNER, 15, True)
+    assert "vsupply supply ripple pwl(0 0 2e-05 {vdd})" in deck
+    assert "vripple ripple 0 sin(0 0.01 1e+06)" in deck
+    assert "iload VOUT VSS pwl(0 0 2e-05 0.01)" in deck
+    assert "rup_ff_en supply FF_EN 1k" in deck
+    assert "rup_ff_en supply FF_EN 1e12" in whole.transient_deck(CORNER, 15, False)
+
+
+def test_divider_is_20_in_series_over_16_in_parallel():
+    lines = [line.split() for line in whole.divider_lines().splitlines()]
+    top = [line for line in lines if line[0].startswith("xcal_top")]
+    bottom = [line for line in lines if line[0].startswith("xcal_bottom")]
+    assert len(top) == 20 and len(bottom) == 16
+    chain = [top[0][1]] + [line[2] for line in top]
+    assert chain[0] == "VIN" and chain[-1] == "cal" and all(a[2] == b[1] for a, b in zip(top, top[1:]))
+    assert all(line[1:4] == ["cal", "VSS", "VSS"] for line in bottom)
+    assert whole.DIVIDER_DB == pytest.approx(50.1301, abs=1e-4)
+
+
+# ngspice logs
+
+CLEAN_STDOUT = "Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 3\npadripple_run_complete\n"
+
+
+def test_clean_log_has_no_problem():
+    stderr = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
+    assert search.log_problems(CLEAN_STDOUT, stderr) == []
+    assert search.log_problems(CLEAN_STDOUT, "Warning: Dynamic gmin stepping failed\n") == []
+
+
+@pytest.mark.parametrize(
+    "stdout, stderr",
+    [
+        (CLEAN_STDOUT, "Error: no such vector nonexist\n"),
+        (CLEAN_STDOUT, "Warning: singular matrix:  check node x\n"),
+        (CLEAN_STDOUT, "doAnalyses: TRAN:  Timestep too small\n"),
+        (CLEAN_STDOUT + "tran simulation(s) aborted\n", ""),
+        ("No. of Data Rows : 3\n", ""),
+        (CLEAN_STDOUT, "something unexpected\n"),
+    ],
+    ids=["error", "singular", "timestep", "aborted", "no end", "unknown"],
+)
+def test_bad_log_has_a_problem(stdout, stderr):
+    assert search.log_problems(stdout, stderr)
+
+
+TINY_DECK = """* divider for run_ngspice
+v1 in 0 dc 1 ac 1
+r1 in out 1k
+r2 out 0 1k
+.control
+set num_threads=1
+ac lin 3 1 3
+wrdata out.txt v(in) v({probe})
+echo padripple_run_complete
+.endc
+.end
+"""
+
+
+def test_run_ngspice_writes_outputs(tmp_path):
+    corner = Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n")
+    (tmp_path / "out.txt").write_text("stale\n")
+    search.run_ngspice(corner, "tiny", TINY_DECK.format(probe="out"), ["out.txt"])
+    _, vectors = trim.measure.read_wrdata(tmp_path / "out.txt", ["v(in)", "v(out)"])
+    assert vectors["v(out)"] == pytest.approx([0.5] * 3)
+    assert (tmp_path / "tiny.log").is_file() and (tmp_path / ".spiceinit").is_file()
+
+
+def test_run_ngspice_fails_on_error_or_missing_output(tmp_path):
+    corner = Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n")
+    with pytest.raises(SimulationError, match="no such vector"):
+        search.run_ngspice(corner, "tiny", TINY_DECK.format(probe="absent"), ["out.txt"])
+    with pytest.raises(SimulationError, match="no other.txt"):
+        search.run_ngspice(corner, "tiny", TINY_DECK.format(probe="out"), ["out.txt", "other.txt"])
+
+
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+
+# Search read-out
+
+SEARCH_FREQ = np.array([0.5e6, 1e6, 1.5e6])
+
+
+def _search_files(folder, rejection):
+    vin = np.full(3, 0.999 + 0.001j)
+    for code, level in rejection.items():
+        _write_wrdata(folder / search.search_file(code), SEARCH_FREQ, [vin, vin * 10 ** (-level / 20) * 1j])
+
+
+def test_read_search_and_choice(tmp_path):
+    rejection = {code: 40.0 + 0.5 * code - 0.1 * (code - 11) ** 2 for code in range(16)}
+    _search_files(tmp_path, rejection)
+    read = search.read_search(tmp_path)
+    assert read == pytest.approx(rejection, abs=1e-6)
+    assert trim.measure.best_code(read) == (max(rejection, key=rejection.get), False)
+
+
+def test_read_search_missing_or_garbled(tmp_path):
+    _search_files(tmp_path, {code: 40.0 for code in range(16)})
+    (tmp_path / search.search_file(7)).unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        search.read_search(tmp_path)
+    shutil.copy(CASES / "tran_divider_garbled.txt", tmp_path / search.search_file(7))
+    with pytest.raises(MeasureError):
+        search.read_search(tmp_path)
+
+
+# Figures
+
+def test_figure_lines():
+    assert search.figure("trim_code", 15) == "trim_code = 15"
+    assert search.figure("trim_at_end", True) == "trim_at_end = 1"
+    assert search.figure("bank_monotonic", np.bool_(False)) == "bank_monotonic = 0"
+    assert search.figure("psrr_1meg_db", np.float64(43.820213)) == "psrr_1meg_db = 43.8202"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None, "43.8"])
+def test_figure_refuses_non_numbers(value):
+    with pytest.raises(MeasureError):
+        search.figure("psrr_1meg_db", value)
+
+
+# Trim bench read-out
+
+AC_FREQ = np.logspace(1, 7, 241)
+
+
+def _ac_files(folder, on_db, off_db, dip_hz=None):
+    vin = np.full(AC_FREQ.size, 1.0 + 0j)
+    on = np.full(AC_FREQ.size, 10 ** (-on_db / 20) + 0j)
+    if dip_hz is not None:
+        on[np.argmin(np.abs(AC_FREQ - dip_hz))] *= 10
+    off = np.full(AC_FREQ.size, 10 ** (-off_db / 20) + 0j)
+    gate_off = np.full(AC_FREQ.size, 0.8 + 0j)
+    gate_on = gate_off + 0.1j
+    _write_wrdata(folder / trim.ac_file(True), AC_FREQ, [vin, on, gate_on])
+    _write_wrdata(folder / trim.ac_file(False), AC_FREQ, [vin, off, gate_off])
+
+
+def test_rejection_figures(tmp_path):
+    _ac_files(tmp_path, 44.0, 36.0, dip_hz=1e3)
+    figures = trim.rejection_figures(tmp_path)
+    assert figures["psrr_1meg_db"] == pytest.approx(44.0, abs=1e-6)
+    assert figures["psrr_10meg_db"] == pytest.approx(44.0, abs=1e-6)
+    assert figures["psrr_band_db"] == pytest.approx(24.0, abs=1e-6)
+    assert figures["psrr_1meg_ff_off_db"] == pytest.approx(36.0, abs=1e-6)
+    assert figures["ff_improvement_db"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["ff_phase_deg"] == pytest.approx(90.0, abs=1e-6)
+
+
+def test_rejection_figures_need_both_sweeps(tmp_path):
+    _ac_files(tmp_path, 44.0, 36.0)
+    (tmp_path / trim.ac_file(False)).unlink()
+    with pytest.raises(MeasureError):
+        trim.rejection_figures(tmp_path)
+
+
+def test_bank_gain_reads_the_input_divider():
+    # 30 bank units over 50 of RFF: rb sits 50/80 of the way from sum to ffo
+    assert trim.bank_gain(-0.5, -0.5 * 50 / 80 + 0.1 * 30 / 80, 0.1) == pytest.approx(50 / 80)
+    assert trim.bank_gain(0.1, 0.1 * 50 / 80 - 0.5 * 30 / 80, -0.5) == pytest.approx(50 / 80)
+    assert trim.bank_gain(0.2, 0.1, 0.0) == pytest.approx(0.5)
+    assert trim.bank_gain(0.0, 0.1, 0.2) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize(
+    "ffo, rb, summing",
+    [(0.1, 0.1, 0.1), (1.0, 0.5 + 0.01j, 0.0), (1.0, math.nan, 0.0), ("x", 0.5, 0.0)],
+    ids=["no signal", "not real", "nan", "text"],
+)
+def test_bank_gain_rejects(ffo, rb, summing):
+    with pytest.raises(MeasureError):
+        trim.bank_gain(ffo, rb, summing)
+
+
+def _bank_files(folder, units):
+    freq = np.array([1.0, 2.0, 3.0])
+    for code, bank in enumerate(units):
+        ffo = np.full(3, -0.5 + 1e-9j)
+        summing = np.full(3, 0.1 + 0j)
+        rb = summing + (ffo - summing) * 50 / (50 + bank)
+        _write_wrdata(folder / trim.bank_file(code), freq, [ffo, rb, summing])
+
+
+def test_bank_figures_of_a_binary_bank(tmp_path):
+    units = [30 - 2 * code for code in range(16)]
+    _bank_files(tmp_path, units)
+    figures, gains = trim.bank_figures(tmp_path)
+    assert gains == pytest.approx([50 / (80 - 2 * code) for code in range(16)], rel=1e-6)
+    assert figures["bank_step_max_pct"] == pytest.approx(100 * (52 / 50 - 1), rel=1e-5)
+    assert figures["bank_monotonic"] is True
+    assert figures["bank_span_low_pct"] == pytest.approx(100 * (64 / 80 - 1), rel=1e-5)
+    assert figures["bank_span_high_pct"] == pytest.approx(100 * (64 / 50 - 1), rel=1e-5)
+
+
+def test_bank_figures_flag_a_wrong_step(tmp_path):
+    units = [30 - 2 * code for code in range(16)]
+    units[8] = units[7] + 3
+    _bank_files(tmp_path, units)
+    figures, _ = trim.bank_figures(tmp_path)
+    assert figures["bank_monotonic"] is False
+    assert figures["bank_step_max_pct"] == pytest.approx(100 * ((50 + units[8]) / (50 + units[9]) - 1), rel=1e-5)
+
+
+def test_bank_figures_need_every_code(tmp_path):
+    _bank_files(tmp_path, [30 - 2 * code for code in range(16)])
+    (tmp_path / trim.bank_file(15)).unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        trim.bank_figures(tmp_path)
+
+
+# Whole bench read-out
+
+def _transient(out_gain=0.01, cal_gain=1 / 321, tau=2e-6, drift=0.0, stop=whole.STOP_S):
+    t = np.arange(0, stop + 1e-12, 2e-9)
+    ripple = 0.01 * np.sin(2 * np.pi * 1e6 * t)
+    vin = np.minimum(t / 20e-6, 1.0) * 1.8 + ripple
+    ready = 1.62 / 1.8 * 20e-6
+    vout = 1.2 * (1 - np.exp(-np.maximum(t - ready, 0) / tau)) * (t > ready)
+    vout = vout + out_gain * ripple + drift * (t - whole.WINDOW_START_S) / (stop - whole.WINDOW_START_S)
+    cal = vin / 321 + (cal_gain - 1 / 321) * ripple
+    return t, vin, vout, cal
+
+
+def test_transient_figures_known_answers():
+    figures = whole.transient_figures(*_transient())
+    assert figures["rejection_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["calibration_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["startup_us"] == pytest.approx(2 * math.log(100), abs=0.02)
+    assert abs(figures["drift_uv"]) < 1.0
+
+    figures = whole.transient_figures(*_transient(out_gain=0.005, cal_gain=0.5 / 321, tau=3e-6, drift=20e-6))
+    assert figures["rejection_db"] == pytest.approx(46.02, abs=0.01)
+    assert figures["calibration_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["startup_us"] == pytest.approx(3 * math.log(100), abs=0.05)
+    assert figures["drift_uv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_transient_startup_is_zero_when_already_settled():
+    t, vin, _, cal = _transient()
+    vout = np.full(t.size, 1.2)
+    vout[t < 10e-6] = 0.0
+    assert whole.transient_figures(t, vin, vout, cal)["startup_us"] == 0.0
+
+
+def test_transient_figures_reject_unsettled_or_short_runs():
+    t, vin, vout, cal = _transient(tau=20e-6)
+    with pytest.raises(MeasureError):
+        whole.transient_figures(t, vin, vout, cal)
+    t, vin, vout, cal = _transient(stop=75e-6)
+    with pytest.raises(MeasureError):
+        whole.transient_figures(t, vin, vout, cal)
+
+
+@pytest.mark.parametrize(
+    "drift, calibration, count",
+    [(10.0, 0.1, 0), (60.0, 0.1, 1), (-60.0, 0.1, 1), (10.0, -0.6, 1), (60.0, 0.6, 2)],
+)
+def test_trust_problems(drift, calibration, count):
+    assert len(whole.trust_problems({"drift_uv": drift, "calibration_db": calibration})) == count
