@@ -24,6 +24,10 @@ TRIM_PINS = ("TRIM0", "TRIM1", "TRIM2", "TRIM3")
 PIN_ON = "1k"
 PIN_OFF = "1e12"
 
+VOUT_RANGE = (1.1, 1.3)
+NODESET = ".nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9"
+OP_LINE = re.compile(r"^op_vout (\S+) = (\S*)\s*$")
+
 DONE = "padripple_run_complete"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -109,13 +113,16 @@ def pin_alters(code=None, ff_on=None):
 
 # Decks
 
-def bench_deck(corner, title, supply, load, code, ff_on, control, extra=""):
+def bench_deck(corner, title, supply, load, code, ff_on, control, extra="", nodeset=True):
     """Return a deck of padripple in its bench, with the supply source lines, load and .control body given."""
+    # The bias core has a zero-current state, so the operating point is steered off it.
+    # A transient with uic would start from the nodeset, so it goes without.
+    steering = f"\n{NODESET}\n" if nodeset else ""
     return f"""* {title}
-.include {corner.header}
-.include {corner.netlist}
-.include {LEVELS[0]}
-.include {LEVELS[1]}
+.include "{corner.header}"
+.include "{corner.netlist}"
+.include "{LEVELS[0]}"
+.include "{LEVELS[1]}"
 
 * supply and reference
 {supply}
@@ -134,7 +141,7 @@ resr esr VSS 50m
 {load}
 
 xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
-{extra}
+{steering}{extra}
 .control
 set num_threads=1
 {control}
@@ -143,6 +150,31 @@ echo {DONE}
 
 .end
 """
+
+
+def op_check(label):
+    """Return control lines that solve the operating point and echo VOUT under label."""
+    return f"op\nlet op_vout = v(VOUT)\necho op_vout {label} = $&op_vout"
+
+
+def check_regulation(stdout, labels):
+    """Check that every labelled operating point echoed by op_check has VOUT in VOUT_RANGE."""
+    found = {}
+    for line in stdout.splitlines():
+        match = OP_LINE.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise measure.MeasureError(f"operating point {match[1]}: VOUT reads {match[2]!r}") from None
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise measure.MeasureError(f"no operating point for {', '.join(missing)}")
+    low, high = VOUT_RANGE
+    for label in labels:
+        if not low <= found[label] <= high:
+            raise measure.MeasureError(f"VOUT is {found[label]:.4g} V at {label}, so padripple is not regulating")
+    return found
 
 
 def log_problems(stdout, stderr):
@@ -155,7 +187,7 @@ def log_problems(stdout, stderr):
 
 
 def run_ngspice(corner, name, deck, outputs):
-    """Run deck as NAME.sp in the corner's folder and check the log and that every output was written."""
+    """Run deck as NAME.sp in the corner's folder, check the log and outputs, and return stdout."""
     folder = corner.directory
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
@@ -178,6 +210,7 @@ def run_ngspice(corner, name, deck, outputs):
     absent = [output for output in outputs if not (folder / output).is_file()]
     if absent:
         raise SimulationError(f"{name}: no {', '.join(absent)}, see {log}")
+    return result.stdout
 
 
 # Trim code search
@@ -193,6 +226,7 @@ def search_deck(corner):
         steps += [
             f"* code {code}",
             pin_alters(code),
+            op_check(f"code{code}"),
             f"ac lin 3 {RIPPLE_HZ / 2:g} {RIPPLE_HZ * 1.5:g}",
             f"wrdata {search_file(code)} v(VIN) v(VOUT)",
         ]
@@ -218,7 +252,8 @@ def read_search(folder):
 
 def search_code(corner, report):
     """Run the search and return (code, at_end) from measure.best_code; report(text) takes the table."""
-    run_ngspice(corner, "search", search_deck(corner), [search_file(code) for code in measure.CODES])
+    stdout = run_ngspice(corner, "search", search_deck(corner), [search_file(code) for code in measure.CODES])
+    check_regulation(stdout, [f"code{code}" for code in measure.CODES])
     rejection = read_search(corner.directory)
     code, at_end = measure.best_code(rejection)
     for candidate, value in rejection.items():

@@ -12,8 +12,10 @@ from benches.search import (  # noqa: E402
     RIPPLE_HZ,
     SimulationError,
     bench_deck,
+    check_regulation,
     corner_from_environment,
     figure,
+    op_check,
     pin_alters,
     run_ngspice,
     search_code,
@@ -41,13 +43,31 @@ def bank_file(code):
     return f"bank_{code:02d}.txt"
 
 
+def op_label(ff_on):
+    return "ff_on" if ff_on else "ff_off"
+
+
+def op_labels():
+    return [op_label(True), op_label(False)] + [f"bank{code}" for code in measure.CODES]
+
+
 def corner_deck(corner, code):
     steps = []
     for ff_on in (True, False):
-        steps += [pin_alters(ff_on=ff_on), SWEEP, f"wrdata {ac_file(ff_on)} {' '.join(AC_PROBES)}"]
+        steps += [
+            pin_alters(ff_on=ff_on),
+            op_check(op_label(ff_on)),
+            SWEEP,
+            f"wrdata {ac_file(ff_on)} {' '.join(AC_PROBES)}",
+        ]
     steps.append(pin_alters(ff_on=True))
     for bank_code in measure.CODES:
-        steps += [pin_alters(bank_code), BANK_SWEEP, f"wrdata {bank_file(bank_code)} {' '.join(BANK_PROBES)}"]
+        steps += [
+            pin_alters(bank_code),
+            op_check(f"bank{bank_code}"),
+            BANK_SWEEP,
+            f"wrdata {bank_file(bank_code)} {' '.join(BANK_PROBES)}",
+        ]
     return bench_deck(
         corner,
         f"padripple rejection and trim bank at corner {corner.name}, code {code}, {LOAD_A * 1e3:g} mA",
@@ -125,7 +145,8 @@ def main():
         corner = corner_from_environment()
         code, at_end = search_code(corner, note)
         outputs = [ac_file(True), ac_file(False)] + [bank_file(bank_code) for bank_code in measure.CODES]
-        run_ngspice(corner, "corner", corner_deck(corner, code), outputs)
+        stdout = run_ngspice(corner, "corner", corner_deck(corner, code), outputs)
+        check_regulation(stdout, op_labels())
         figures = {"trim_code": code, "trim_at_end": at_end}
         figures.update(rejection_figures(corner.directory))
         bank, ratios = bank_figures(corner.directory)

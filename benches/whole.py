@@ -11,6 +11,7 @@ from benches import measure  # noqa: E402
 from benches.search import (  # noqa: E402
     LOAD_A,
     RIPPLE_HZ,
+    VOUT_RANGE,
     SimulationError,
     bench_deck,
     corner_from_environment,
@@ -36,7 +37,7 @@ TRAN = f"tran 1n {STOP_S:g} 0 2n uic"
 OUTPUT = "tran.txt"
 PROBES = ["v(VIN)", "v(VOUT)", "v(cal)"]
 
-# Calibration divider on VIN: 20 units in series over 16 in parallel
+# Calibration divider of 20 series units over 16 parallel units
 DIVIDER_TOP = 20
 DIVIDER_BOTTOM = 16
 DIVIDER_DB = 20.0 * math.log10(DIVIDER_TOP * DIVIDER_BOTTOM + 1)
@@ -58,6 +59,7 @@ def transient_deck(corner, code, ff_on):
             f"vripple ripple 0 sin(0 {RIPPLE_V:g} {RIPPLE_HZ:g})",
         ]
     )
+    # The load ramps with VIN, so it cannot pull VOUT below ground before the pass device conducts
     load = f"iload VOUT VSS pwl(0 0 {RAMP_S:g} {LOAD_A:g})"
     extra = f"\n* calibration divider\n{divider_lines()}\n\n{OPTIONS}\n"
     control = f"{TRAN}\nwrdata {OUTPUT} {' '.join(PROBES)}"
@@ -71,12 +73,16 @@ def transient_deck(corner, code, ff_on):
         ff_on,
         control,
         extra,
+        nodeset=False,
     )
 
 
 def transient_figures(t, vin, vout, cal):
     """Return the figures of one transient: startup_us, rejection_db, calibration_db and drift_uv."""
     final = measure.time_mean(t, vout, WINDOW_START_S, STOP_S)
+    low, high = VOUT_RANGE
+    if not low <= final <= high:
+        raise measure.MeasureError(f"VOUT ends at {final:.4g} V, so padripple did not start")
     ready = measure.first_crossing(t, vin, VIN_READY_V)
     settled = measure.settling_time(t, vout, final, SETTLE_FRACTION)
     if settled >= WINDOW_START_S:

@@ -101,14 +101,22 @@ CORNER = Corner("tt", Path("/run"), Path("/run/header.spice"), Path("/run/cells.
 
 def test_search_deck_runs_every_code_at_27_c_and_1v8():
     deck = search.search_deck(CORNER)
-    assert ".include /run/header.spice\n.include /run/cells.spice\n" in deck
+    assert '.include "/run/header.spice"\n.include "/run/cells.spice"\n' in deck
     for level in search.LEVELS:
-        assert f".include {level}\n" in deck and level.is_absolute()
+        assert f'.include "{level}"\n' in deck and level.is_absolute()
     assert "option temp=27\nalter vsupply dc=1.8\n" in deck
     assert deck.count("ac lin 3 500000 1.5e+06") == 16
     assert all(f"wrdata search_{code:02d}.txt v(VIN) v(VOUT)" in deck for code in range(16))
     assert "set num_threads=1" in deck and f"echo {search.DONE}" in deck
     assert "rsupply supply VIN 0.1" in deck and "iload VOUT VSS 0.01" in deck
+
+
+def test_operating_points_are_steered_and_checked_except_in_the_transient():
+    assert search.NODESET in search.search_deck(CORNER) and search.NODESET in trim.corner_deck(CORNER, 8)
+    assert ".nodeset" not in whole.transient_deck(CORNER, 8, True)
+    deck = search.search_deck(CORNER)
+    assert deck.index("echo op_vout code3 = $&op_vout") < deck.index("wrdata search_03.txt")
+    assert trim.corner_deck(CORNER, 8).count("\nop\n") == len(trim.op_labels()) == 18
 
 
 def test_corner_deck_keeps_the_corner_and_restores_ff():
@@ -142,6 +150,29 @@ def test_divider_is_20_in_series_over_16_in_parallel():
 
 
 # ngspice logs
+
+# Regulation check
+
+def test_check_regulation_reads_every_label():
+    stdout = "Doing analysis\nop_vout code0 = 1.19549\nop_vout ff_on = 1.2013\n"
+    assert search.check_regulation(stdout, ["code0", "ff_on"]) == {"code0": 1.19549, "ff_on": 1.2013}
+
+
+@pytest.mark.parametrize(
+    "stdout",
+    [
+        "op_vout code0 = 1.19549\n",
+        "op_vout code0 = 1.19549\nop_vout ff_on = 0.0012\n",
+        "op_vout code0 = 1.19549\nop_vout ff_on = 1.45\n",
+        "op_vout code0 = 1.19549\nop_vout ff_on = 1.2x\n",
+        "op_vout code0 = 1.19549\nop_vout ff_on = nan\n",
+    ],
+    ids=["missing", "dead bias", "too high", "garbled", "nan"],
+)
+def test_check_regulation_fails(stdout):
+    with pytest.raises(MeasureError):
+        search.check_regulation(stdout, ["code0", "ff_on"])
+
 
 CLEAN_STDOUT = "Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 3\npadripple_run_complete\n"
 
@@ -368,6 +399,12 @@ def test_transient_startup_is_zero_when_already_settled():
     vout = np.full(t.size, 1.2)
     vout[t < 10e-6] = 0.0
     assert whole.transient_figures(t, vin, vout, cal)["startup_us"] == 0.0
+
+
+def test_transient_figures_reject_a_regulator_that_did_not_start():
+    t, vin, vout, cal = _transient()
+    with pytest.raises(MeasureError, match="did not start"):
+        whole.transient_figures(t, vin, vout * 0.5, cal)
 
 
 def test_transient_figures_reject_unsettled_or_short_runs():
