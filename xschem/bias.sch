@@ -35,17 +35,17 @@ T {7 units, about 14 kOhm: 4.9 uA at tt, 3.7 to 6.7 uA over the corners} 20 -40 
 T {outputs} -20 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MEA L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l20 lab=ib_ea}
-C {lab_pin.sym} -20 200 0 0 {name=l21 lab=nb}
+C {lab_pin.sym} -20 200 0 0 {name=l21 lab=nbf}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l23 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MFF L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l24 lab=ib_ff}
-C {lab_pin.sym} 180 200 0 0 {name=l25 lab=nb}
+C {lab_pin.sym} 180 200 0 0 {name=l25 lab=nbf}
 C {lab_pin.sym} 220 230 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l27 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSA L=3 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l28 lab=ib_sa}
-C {lab_pin.sym} 380 200 0 0 {name=l29 lab=nb}
+C {lab_pin.sym} 380 200 0 0 {name=l29 lab=nbf}
 C {lab_pin.sym} 420 230 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l31 lab=VSS}
 T {one MN1 unit each: 1.0 uA sunk from the block's own 2/2 diode} 0 260 0 0 0.2 0.2 {}
@@ -74,6 +74,17 @@ C {lab_pin.sym} 980 -400 0 0 {name=l45 lab=nb}
 C {lab_pin.sym} 1020 -370 0 1 {name=l46 lab=nk[2:0],pb}
 C {lab_pin.sym} 1020 -400 0 1 {name=l47 lab=VIN}
 T {keeper: pulls pb toward VIN while nb is low, against the lvt leakage that can start the core slowly on its own; costs about 1 % of the reference} 1060 -420 0 0 0.2 0.2 {}
+T {output gate filter} 600 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RN[9:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 170 0 1 {name=l101 lab=nb,nrn[8:0]}
+C {lab_pin.sym} 600 230 0 1 {name=l102 lab=nrn[8:0],nbf}
+C {lab_pin.sym} 580 200 0 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MC[3:0] L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 780 200 0 0 {name=l105 lab=nbf}
+C {lab_pin.sym} 820 230 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 820 200 0 1 {name=l107 lab=VSS}
+T {about 1 MOhm and 3.3 pF: the core's own supply ripple on nb, 3 % of VIN at 1 MHz, would ride on every tail current and reach ea_out and ffo} 600 260 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -440 0 0 {name=p3 lab=ib_ea}

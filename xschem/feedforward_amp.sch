@@ -23,11 +23,11 @@ C {lab_pin.sym} 420 -370 0 1 {name=l11 lab=s2}
 C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=VIN}
 T {20 units each side, about 20 uA: 2/gm near 7 kOhm} 160 -480 0 0 0.2 0.2 {}
 T {degeneration} 240 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 -330 0 0 {name=RD[1:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -360 0 1 {name=l13 lab=s1,nd}
-C {lab_pin.sym} 300 -300 0 1 {name=l14 lab=nd,s2}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 -330 0 0 {name=RD L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -360 0 1 {name=l13 lab=s1}
+C {lab_pin.sym} 300 -300 0 1 {name=l14 lab=s2}
 C {lab_pin.sym} 280 -330 0 0 {name=l15 lab=VSS}
-T {two units: linear over the +-60 mV line range} 320 -320 0 0 0.2 0.2 {}
+T {one unit: gain (1 + gds/gm)/r near code 8 and still linear over the +-60 mV line range} 320 -320 0 0 0.2 0.2 {}
 T {input pair, own wells} 160 -290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=M1 L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l16 lab=s1}
@@ -64,10 +64,10 @@ C {lab_pin.sym} 600 -280 0 1 {name=l35 lab=tap,nb[98:0]}
 C {lab_pin.sym} 600 -220 0 1 {name=l36 lab=nb[98:0],VSS}
 C {lab_pin.sym} 580 -250 0 0 {name=l37 lab=VSS}
 T {200 + 100 units, 3 uA} 620 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=CT W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=CT W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -430 0 1 {name=l38 lab=VIN}
 C {lab_pin.sym} 700 -370 0 1 {name=l39 lab=tap}
-T {12x12, about 0.3 pF: over-compensates the divider, so the path leads by the summing amplifier lag at 1 MHz} 720 -450 0 0 0.2 0.2 {}
+T {11x11, about 0.25 pF: slightly over-compensates the divider, so the path leads by the summing amplifier lag at 1 MHz} 720 -450 0 0 0.2 0.2 {}
 T {fixed level from VREF} 760 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -230 0 0 {name=RF[9:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -260 0 1 {name=l40 lab=VREF,nf[8:0]}
