@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := bias error_amp feedforward_amp summing_amp trim_bank pass_stage
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists $(CELLS) test unit signoff whole clean
+.PHONY: all netlists $(CELLS) test unit signoff whole plots clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ test: unit signoff
 
 whole: netlists
 	signoff sim signoff/padripple.toml whole --corner tt
+
+# needs matplotlib, which CI does not install
+plots: netlists
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf build

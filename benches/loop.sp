@@ -23,14 +23,24 @@ xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum sum padrippl
 
 * the error amplifier input draws no DC, so the 0 V source leaves the operating point alone
 vinject vfb_ea vfb dc 0 ac 1
+iinject 0 vfb_ea dc 0 ac 0
 
 * the bias core has a zero-current state, so the operating point is steered off it
 .nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
 
 .control
 set noaskquit
+
+* voltage injection, then current injection at the same break
 ac dec 40 1 1g
-let loop_gain = -v(vfb) / v(vfb_ea)
+let voltage_ratio = -v(vfb) / v(vfb_ea)
+alter vinject ac = 0
+alter iinject ac = 1
+ac dec 40 1 1g
+let current_ratio = i(vinject) / (1 - i(vinject))
+
+* the gate's own capacitance loads the break at high frequency, so the two ratios are combined
+let loop_gain = (ac1.voltage_ratio * current_ratio - 1) / (current_ratio + 1)
 set wr_singlescale
 wrdata loop.txt loop_gain
 .endc

@@ -27,14 +27,24 @@ copen vfb_ea VSS 1
 
 * the summing amplifier's inverting gate draws no DC
 vinject inm sum dc 0 ac 1
+iinject 0 inm dc 0 ac 0
 
 * the bias core has a zero-current state, so the operating point is steered off it
 .nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
 
 .control
 set noaskquit
+
+* voltage injection, then current injection at the same break
 ac dec 40 1 1g
-let loop_gain = -v(sum) / v(inm)
+let voltage_ratio = -v(sum) / v(inm)
+alter vinject ac = 0
+alter iinject ac = 1
+ac dec 40 1 1g
+let current_ratio = i(vinject) / (1 - i(vinject))
+
+* the gate's own capacitance loads the break at high frequency, so the two ratios are combined
+let loop_gain = (ac1.voltage_ratio * current_ratio - 1) / (current_ratio + 1)
 set wr_singlescale
 wrdata sa_loop.txt loop_gain
 .endc
