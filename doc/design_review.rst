@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete cases through it, and a second set of
+cases came from a later reading of the plan and the specification. This table keeps each finding
+with its failing case, severity, the fix that went in, the bench or run that covers it and where
+it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the schematic
+(``signoff/crossings.toml`` where noted), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A 2 mm pass device at L = 0.15 um leaks over 100 uA at ff, 85 C, 1.98 V with its gate
+       0.25 V below VIN, against the 5 uA divider, so VOUT rises at no load.
+     - high
+     - Pass device 2.4 mm at L = 0.25 um (three 800 um instances), with a design limit of 1 uA.
+     - leak bench (row pass_leakage at fast), dc and loop at fast and 0 mA
+     - Fixed. 0.18 uA at fast. dc reads 7.1 mV of error at fast, the loop 90 degrees at 0 mA.
+   * - 2
+     - An AC-coupled feed-forward path leaves only the loop below its corner, about 33 dB.
+     - high
+     - Feed-forward path DC coupled from a VIN/3 divider with a lead capacitor. New row psrr_band.
+     - trim bench, psrr_band_db
+     - Fixed. Worst from 10 Hz to 1 MHz is 56.5 dB at tt and 49.0 dB at slow.
+   * - 3
+     - A plain five-transistor error amplifier runs out of range at the fast corner and light
+       load, and its zero-error output sits at a diode voltage.
+     - high
+     - The error amplifier is a PMOS-input OTA with an NMOS mirror load to VSS (case 11 below).
+       r is 1.75, and a resistor of about 2 R_f from the summing node to VSS lowers the ea_out
+       that a given pg needs by 15 %.
+     - dc bench, ea_headroom_mv and vout_error_mv at every corner
+     - Fixed. ea_out spans 0.37 to 0.73 V over the corners with at least 164 mV of headroom. The
+       diode-voltage offset remains and gives 4.8 to 7.6 mV of output error.
+   * - 4
+     - The feed-forward signal built with the wrong sign doubles the ripple current.
+     - high
+     - ffo is the sensing device's drain and drives the summing amplifier's inverting input.
+     - trim bench, ff_phase_deg and trim_at_end
+     - Fixed. The contribution of the path to pg/VIN at 1 MHz is at 64 degrees (tt), 62 (slow)
+       and 46 (fast), so the sign is right. It is not within 20 degrees of 0 as the plan
+       expected, because the difference of pg/VIN with the path on and off also holds the loop's
+       own reaction, which is large at 1 MHz. No search ended on code 0 or 15.
+   * - 5
+     - The half-length feed-forward load is not caught by psrr_1meg_trimmed.
+     - medium
+     - The fault is aimed at ff_improvement_1meg.
+     - fault ff_load_half_length
+     - Fixed. The planted copy fails ff_improvement_1meg.
+   * - 6
+     - The output error budget was added up wrong and the devices were too small for it.
+     - medium
+     - Error amplifier pair 80/2 (160 um2), NMOS mirror 8/4, divider legs 1.41 um wide.
+     - dc bench, vout_error_mismatch with 30 samples at each corner
+     - Fixed. Worst sample 12.1 mV at tt, 15.0 mV at slow and 13.0 mV at fast.
+   * - 7
+     - The quiescent budget missed the feedback network and bias branches.
+     - medium
+     - R_f + R_ff near 350 kOhm, bias branches of 1 uA.
+     - iq bench, dc bench rf_current_ua
+     - Fixed. 169 uA at tt. R_f carries 2.9 to 4.3 uA.
+   * - 8
+     - A whole-circuit transient resolves the output ripple too coarsely to judge 40 dB.
+     - medium
+     - Detrended Fourier fit over 10 periods, tight tolerances, a kit-resistor divider of 1/321 as
+       a calibration and a drift figure that voids the run above 50 uV.
+     - whole bench, calibration_db and drift_uv
+     - Fixed. calibration_db is under 1e-5 dB and drift under 0.05 uV. With the feed-forward
+       path off the whole bench read 36.057 dB against the trim bench's 36.054 dB (tt, an
+       earlier netlist, run once outside CI).
+   * - 9
+     - A bias whose start-up branch never fires, or never turns off, still passes a ratio row.
+     - medium
+     - bias_ratio reads 0 outside 3 to 8 uA or with the start-up branch above 1 % at the end.
+     - start bench, fault bias_startup_stuck
+     - Partly open. The stuck-on copy reads 0 at every corner and ramp. A copy without the
+       injector still starts from device leakage at tt with the 1 ms ramp and at fast, so it
+       reads 1 there. It is on the pending list.
+   * - 10
+     - Bank nodes up to 0.8 V make the switch resistance uneven at ss, -20 C, 1.62 V.
+     - low
+     - Bank at the ffo end (about 0.4 V), switches 3.5/0.15 on VIN-driven inverters.
+     - trim bench, bank_step_max_pct and bank_monotonic
+     - Open. The bank is monotonic at every corner, but its largest step is 3.8 % at tt and 4.0 %
+       at slow against the 3.5 % target. It is on the pending list.
+   * - 11
+     - VIN ripple reaches ea_out and defeats the cancellation (second reading, case 1).
+     - high
+     - PMOS pair with an NMOS mirror load to VSS, output at the pair's drain, pair wells on the
+       tail. Simulation then showed a second path: the bias core's own ripple (3 % of VIN at
+       1 MHz on its NMOS gate) rode on every tail current and put 7 % of VIN on ea_out. The
+       bias outputs now take their gate through a 1 MOhm, 3.3 pF filter.
+     - trim bench, ff_improvement_db
+     - Fixed. The path improves rejection at 1 MHz by 20.0 dB at tt.
+   * - 12
+     - The feed-forward pair's fixed level drifts with temperature, and the locked corners hide
+       the crossings (second reading, case 2).
+     - medium
+     - The level comes from VREF through about 1 MOhm with 3.2 pF to VSS. New rows at
+       ss, 1.98 V, -20 C and ff, 1.62 V, 85 C, with the code trimmed at 27 C and 1.8 V.
+     - signoff/crossings.toml, rows psrr_1meg_crossing and psrr_band_crossing
+     - Fixed. 57.4 dB (band 52.4 dB) cold at 1.98 V, 57.1 dB (band 53.2 dB) hot at 1.62 V.
+   * - 13
+     - An on-chip search under uncontrolled input ripple keeps the wrong code (second reading,
+       case 3).
+     - medium
+     - The logic must compare output to input ripple for each code under a known steady ripple,
+       keep code 8 when the input ripple is too small, and be tested with ripple that changes
+       between codes.
+     - none yet
+     - Not built. The rule stands with the trim logic on the pending list.
