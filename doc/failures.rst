@@ -71,3 +71,30 @@ Nodeset taken as the transient's start
 With uic, ngspice started the start-up transient from the .nodeset values, so the bias began in
 its running state and the start bench proved nothing. The start bench adds a .ic of 0 on the two
 core nets, which only the transient uses.
+
+Bias ripple on the tail currents
+--------------------------------
+
+With the real bias in place of ideal current sinks, the feed-forward path improved rejection at
+1 MHz by only 4.5 dB (trim, tt). The bias core's NMOS gate nb carried 3 % of the VIN ripple at
+1 MHz, so every sink current, and with it every tail current, carried ripple. In the summing
+amplifier the tail moved more than its gates and pulled ea_out along through the input pair's
+capacitance, so ea_out carried 7 % of VIN at about 100 degrees, three times over at pg. The sink
+gates now take nb through 1 MOhm and 3.3 pF (a 10/10 nfet_01v8 gate in four units), which cuts
+the ea_out ripple to 1.5 % of VIN.
+
+Feed-forward gain short of the null
+-----------------------------------
+
+Once ea_out was quiet, pg followed VIN with only 0.80 of the 1.03 needed at low frequency, beyond
+the bank's +27 % reach. The degeneration went from two units to one, which raised the gain to
+0.97, and the lead capacitor went from 12x12 to 11x11 to bring the phase at 1 MHz back to a few
+degrees. The search now picks code 6 at tt, 4 at slow and 8 at fast.
+
+Loaded loop break
+-----------------
+
+The loop benches first used voltage injection alone. The error amplifier's input capacitance
+loads the break at high frequency, so the reading flattened at -10 dB above 10 MHz and showed a
+false phase crossing at 0 mA. The loop benches now combine a voltage and a current injection at
+the same break, and a unit test checks the arithmetic on a loop of known gain.
