@@ -37,22 +37,18 @@ let startup_end = startup[last]
 let iref_op = $iref_op
 
 * ratio, zeroed outside the window or with the injector still on
+* Every test sits inside the start-up check, so a missing probe leaves the ratio at 0.
 let bias_ratio = 0
-if iref_end gt 0
-  if iref_end lt iref_op
-    let bias_ratio = iref_end / iref_op
-  else
-    let bias_ratio = iref_op / iref_end
+if startup_end lt 0.01 * iref_end
+  if iref_op ge 3e-6
+    if iref_op le 8e-6
+      if iref_end lt iref_op
+        let bias_ratio = iref_end / iref_op
+      else
+        let bias_ratio = iref_op / iref_end
+      end
+    end
   end
-end
-if iref_op lt 3e-6
-  let bias_ratio = 0
-end
-if iref_op gt 8e-6
-  let bias_ratio = 0
-end
-if startup_end ge 0.01 * iref_end
-  let bias_ratio = 0
 end
 
 let iref_op_ua = iref_op * 1e6
