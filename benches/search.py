@@ -29,7 +29,6 @@ NODESET = ".nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9"
 OP_LINE = re.compile(r"^op_vout (\S+) = (\S*)\s*$")
 
 DONE = "padripple_run_complete"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 # Anything else that ngspice writes to stderr fails the run. A gmin or source
@@ -191,7 +190,6 @@ def run_ngspice(corner, name, deck, outputs):
     folder = corner.directory
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     try:
         result = subprocess.run(

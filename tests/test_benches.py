@@ -219,7 +219,7 @@ def test_run_ngspice_writes_outputs(tmp_path):
     search.run_ngspice(corner, "tiny", TINY_DECK.format(probe="out"), ["out.txt"])
     _, vectors = trim.measure.read_wrdata(tmp_path / "out.txt", ["v(in)", "v(out)"])
     assert vectors["v(out)"] == pytest.approx([0.5] * 3)
-    assert (tmp_path / "tiny.log").is_file() and (tmp_path / ".spiceinit").is_file()
+    assert (tmp_path / "tiny.log").is_file()
 
 
 def test_run_ngspice_fails_on_error_or_missing_output(tmp_path):

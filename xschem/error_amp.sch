@@ -39,11 +39,12 @@ C {lab_pin.sym} 420 -80 0 1 {name=l21 lab=ea_out}
 C {lab_pin.sym} 380 -50 0 0 {name=l22 lab=d1}
 C {lab_pin.sym} 420 -20 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -50 0 1 {name=l24 lab=VSS}
-T {8/4: 32 um2 keeps the mirror offset under the pair offset; the output still reaches 0.3 V with 3 uA at ss, -20 C} 160 10 0 0 0.2 0.2 {}
+T {8/4: 32 um2 keeps the mirror offset under the pair offset; its Vdsat near 0.1 V sits well below the lowest ea_out the loop asks for} 160 10 0 0 0.2 0.2 {}
 C {capa.sym} 600 -50 0 0 {name=CW value=30f}
 C {lab_pin.sym} 600 -80 0 1 {name=l25 lab=ea_out}
 C {lab_pin.sym} 600 -20 0 1 {name=l26 lab=VSS}
 T {wire-load estimate} 620 -60 0 0 0.2 0.2 {}
+T {2/2 unit, takes the 1 uA sink} -60 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -440 0 0 {name=p3 lab=inp}

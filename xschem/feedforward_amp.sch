@@ -49,7 +49,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 400 -120 0 0 {name=RL2[9:0] L=7.5 model=re
 C {lab_pin.sym} 400 -150 0 1 {name=l27 lab=ffr,nl2[8:0]}
 C {lab_pin.sym} 400 -90 0 1 {name=l28 lab=nl2[8:0],VSS}
 C {lab_pin.sym} 380 -120 0 0 {name=l29 lab=VSS}
-T {10 units, 20 kOhm: ffo near 0.35 V keeps the bank nodes low} 160 -60 0 0 0.2 0.2 {}
+T {10 units, 20 kOhm: ffo near 0.4 V keeps the bank nodes low} 160 -60 0 0 0.2 0.2 {}
 C {capa.sym} 300 -120 0 0 {name=CW value=30f}
 C {lab_pin.sym} 300 -150 0 1 {name=l30 lab=ffo}
 C {lab_pin.sym} 300 -90 0 1 {name=l31 lab=VSS}
@@ -110,6 +110,7 @@ C {lab_pin.sym} 780 -60 0 0 {name=l66 lab=enb}
 C {lab_pin.sym} 820 -30 0 1 {name=l67 lab=sg}
 C {lab_pin.sym} 820 -60 0 1 {name=l68 lab=VSS}
 T {2/0.15: a few kOhm at 0.6 V, far below the gate's reactance at 10 MHz} 600 0 0 0 0.2 0.2 {}
+T {1/0.15 and 0.5/0.15: static level, smallest devices} -20 80 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -440 0 0 {name=p3 lab=VREF}

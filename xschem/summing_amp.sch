@@ -86,6 +86,7 @@ C {lab_pin.sym} 1400 -430 0 1 {name=l51 lab=sum,nrg[3:0]}
 C {lab_pin.sym} 1400 -370 0 1 {name=l52 lab=nrg[3:0],VSS}
 C {lab_pin.sym} 1380 -400 0 0 {name=l53 lab=VSS}
 T {about 2 R_f to ground: ea_out needs 15 % less for the same pg, which keeps it clear of the error amplifier's tail at ff, 85 C and no load; the feed-forward gain is unchanged} 1420 -420 0 0 0.2 0.2 {}
+T {2/2 unit, takes the 1 uA sink} -60 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -440 0 0 {name=p3 lab=inp}

@@ -74,8 +74,9 @@ calls `make test`.
 
 The project needs ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
 command that judges the benches against the specification's limits (`signoff help`). Only a run
-whose last line reads SIGNOFF PASS is signed off. While the pending list has entries, the
-verdict is SIGNOFF OPEN.
+whose last line reads SIGNOFF PASS is signed off. While signoff/pending has entries, the
+verdict is SIGNOFF OPEN, and the last sign-off line of `make test` starts with
+`SIGNOFF OPEN padripple (not signed off)`.
 
 ## Layout of the repository
 
