@@ -50,10 +50,6 @@ C {lab_pin.sym} 400 -150 0 1 {name=l27 lab=ffr,nl2[8:0]}
 C {lab_pin.sym} 400 -90 0 1 {name=l28 lab=nl2[8:0],VSS}
 C {lab_pin.sym} 380 -120 0 0 {name=l29 lab=VSS}
 T {10 units, 20 kOhm: ffo near 0.4 V keeps the bank nodes low} 160 -60 0 0 0.2 0.2 {}
-C {capa.sym} 300 -120 0 0 {name=CW value=30f}
-C {lab_pin.sym} 300 -150 0 1 {name=l30 lab=ffo}
-C {lab_pin.sym} 300 -90 0 1 {name=l31 lab=VSS}
-T {wire-load estimate} 310 -130 0 0 0.2 0.2 {}
 T {VIN/3 sense divider} 560 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -400 0 0 {name=RT[199:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -430 0 1 {name=l32 lab=VIN,nt[198:0]}

@@ -76,10 +76,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CF W=6 L=6 MF=1 model=cap_
 C {lab_pin.sym} 1200 -430 0 1 {name=l47 lab=sum}
 C {lab_pin.sym} 1200 -370 0 1 {name=l48 lab=pg}
 T {6x6, about 80 fF: cancels the summing-node pole; bottom plate on pg} 1220 -420 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -250 0 0 {name=CW value=10f}
-C {lab_pin.sym} 1200 -280 0 1 {name=l49 lab=sum}
-C {lab_pin.sym} 1200 -220 0 1 {name=l50 lab=VSS}
-T {wire-load estimate} 1220 -260 0 0 0.2 0.2 {}
 T {level shift} 1400 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -400 0 0 {name=RG[4:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -430 0 1 {name=l51 lab=sum,nrg[3:0]}
