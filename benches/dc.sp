@@ -19,6 +19,10 @@ rffen supply FF_EN 1k
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS 0
+* An ideal sink holds VOUT at any negative voltage, which gives the sweep a second, latched
+* solution with the pass device off (seen once in 30 mismatch samples at fast). Real loads stop
+* near ground, so a kit diode clamps VOUT there.
+xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/ffrc_core.spice
 .include ../spice/padripple.spice

@@ -10,12 +10,12 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MT[5:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MT[11:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 -400 0 1 {name=l8 lab=VIN}
-T {six units of the 2/2 diode, about 6 uA} 340 -420 0 0 0.2 0.2 {}
+T {twelve units of the 2/2 diode, about 12 uA: the output pole stays well above the 2 MHz loop crossover at 10 mA} 340 -420 0 0 0.2 0.2 {}
 T {input pair, own well on the tail} 160 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=M1 L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l9 lab=tail}

@@ -60,10 +60,10 @@ C {lab_pin.sym} 600 -280 0 1 {name=l35 lab=tap,nb[98:0]}
 C {lab_pin.sym} 600 -220 0 1 {name=l36 lab=nb[98:0],VSS}
 C {lab_pin.sym} 580 -250 0 0 {name=l37 lab=VSS}
 T {200 + 100 units, 3 uA} 620 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=CT W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=CT W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -430 0 1 {name=l38 lab=VIN}
 C {lab_pin.sym} 700 -370 0 1 {name=l39 lab=tap}
-T {11x11, about 0.25 pF: slightly over-compensates the divider, so the path leads by the summing amplifier lag at 1 MHz} 720 -450 0 0 0.2 0.2 {}
+T {8x8, about 0.14 pF: the divider's lead matches the summing amplifier's lag at 1 MHz, so the cancellation is set by magnitude alone} 720 -450 0 0 0.2 0.2 {}
 T {fixed level from VREF} 760 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -230 0 0 {name=RF[9:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -260 0 1 {name=l40 lab=VREF,nf[8:0]}

@@ -29,27 +29,27 @@ C {lab_pin.sym} 420 -220 0 1 {name=l15 lab=d2}
 C {lab_pin.sym} 420 -250 0 1 {name=l16 lab=tail}
 T {80/0.5: gm/Id near 17 at 10 uA with little gate load on ea_out and sum; a well on VIN would couple VIN into ea_out through the gate-to-well capacitance} 160 -200 0 0 0.2 0.2 {}
 T {1:4 mirrors} 160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=MN1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -50 0 0 {name=MN1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -80 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 180 -50 0 0 {name=l18 lab=d1}
 C {lab_pin.sym} 220 -20 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 -50 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MN2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -50 0 0 {name=MN2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 1 {name=l21 lab=d2}
 C {lab_pin.sym} 380 -50 0 0 {name=l22 lab=d2}
 C {lab_pin.sym} 420 -20 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -50 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MN4[3:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -50 0 0 {name=MN4[3:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l25 lab=pg}
 C {lab_pin.sym} -20 -50 0 0 {name=l26 lab=d1}
 C {lab_pin.sym} 20 -20 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -50 0 0 {name=MN3[3:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -50 0 0 {name=MN3[3:0] L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -80 0 1 {name=l29 lab=d3}
 C {lab_pin.sym} 580 -50 0 0 {name=l30 lab=d2}
 C {lab_pin.sym} 620 -20 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 -50 0 1 {name=l32 lab=VSS}
-T {4/0.5 units: mirror poles above 300 MHz; four in each output for gm 4x into the 3.8 pF pass gate} 0 10 0 0 0.2 0.2 {}
+T {4/0.5 lvt units: mirror poles above 300 MHz; four in each output for gm 4x into the 3.8 pF pass gate. lvt puts d1 and d2 about 0.1 V lower, so the pair keeps 120 mV of Vsd at ff, 85 C with ea_out at 0.44 V} 0 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=MP3[3:0] L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 1 {name=l33 lab=VIN}
 C {lab_pin.sym} 580 -250 0 0 {name=l34 lab=d3}
@@ -77,11 +77,11 @@ C {lab_pin.sym} 1200 -430 0 1 {name=l47 lab=sum}
 C {lab_pin.sym} 1200 -370 0 1 {name=l48 lab=pg}
 T {6x6, about 80 fF: cancels the summing-node pole; bottom plate on pg} 1220 -420 0 0 0.2 0.2 {}
 T {level shift} 1400 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -400 0 0 {name=RG[4:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -430 0 1 {name=l51 lab=sum,nrg[3:0]}
-C {lab_pin.sym} 1400 -370 0 1 {name=l52 lab=nrg[3:0],VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -400 0 0 {name=RG[1:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -430 0 1 {name=l51 lab=sum,nrg}
+C {lab_pin.sym} 1400 -370 0 1 {name=l52 lab=nrg,VSS}
 C {lab_pin.sym} 1380 -400 0 0 {name=l53 lab=VSS}
-T {about 2 R_f to ground: ea_out needs 15 % less for the same pg, which keeps it clear of the error amplifier's tail at ff, 85 C and no load; the feed-forward gain is unchanged} 1420 -420 0 0 0.2 0.2 {}
+T {two units, about 0.8 R_f to ground: ea_out needs 30 % less for the same pg, which keeps it 0.3 V under the error amplifier's tail at ff, 85 C and no load, and ffo (1 + R_f/R_g) near pg makes ea_out almost independent of the code; the feed-forward gain is unchanged} 1420 -420 0 0 0.2 0.2 {}
 T {2/2 unit, takes the 1 uA sink} -60 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSS}
