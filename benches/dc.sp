@@ -24,7 +24,6 @@ iload VOUT VSS 0
 * near ground, so a kit diode clamps VOUT there.
 xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
-.include ../spice/ffrc_core.spice
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 

@@ -18,7 +18,6 @@ cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS 10m
 
-.include ../spice/ffrc_core.spice
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 

@@ -18,7 +18,6 @@ rffen logic FF_EN 1k
 cout VOUT esr 1u
 resr esr VSS 50m
 
-.include ../spice/ffrc_core.spice
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 

@@ -17,7 +17,6 @@ cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS {iload}
 
-.include ../spice/ffrc_core.spice
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum sum padripple_open
 

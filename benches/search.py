@@ -13,7 +13,8 @@ import numpy as np
 from benches import measure
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = (ROOT / "spice" / "ffrc_core.spice", ROOT / "spice" / "padripple.spice")
+# ffrc_core comes with the cells, as the extraction of its layout
+LEVELS = (ROOT / "spice" / "padripple.spice",)
 
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
@@ -121,7 +122,6 @@ def bench_deck(corner, title, supply, load, code, ff_on, control, extra="", node
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{LEVELS[0]}"
-.include "{LEVELS[1]}"
 
 * supply and reference
 {supply}

@@ -17,7 +17,6 @@ cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS pwl(0 0.1m 20u 0.1m 21u 10m 120u 10m 121u 0.1m)
 
-.include ../spice/ffrc_core.spice
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 

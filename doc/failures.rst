@@ -119,3 +119,53 @@ Start bench ratio with its probe missing
 A unit test on a stand-in bias showed that the start bench printed bias_ratio = 1 when the probe
 of the start-up device was missing, because the failed comparison left the ratio in place. Every
 test now sits inside the start-up check, so a missing probe leaves the ratio at 0.
+
+Error amplifier against its tail with the path off
+--------------------------------------------------
+
+With FF_EN low, ffo sits near its 1.8 V level and no longer falls with VIN, so at ff, 85 C,
+1.98 V and no load ea_out had to reach 0.82 V at code 0, 88 mV from the error amplifier's tail.
+The pair left saturation and the output error read 32.3 mV (a dc deck at fast, codes 0, 8 and 15,
+schematic). The code also moved the DC output by 8.5 mV with the path on, since ea_out followed
+r. R_g went from five units to two (about 0.8 R_f), so a given pg needs 30 % less ea_out. With
+ffo (1 + R_f/R_g) close to pg at no load, ea_out hardly depends on r any more. The same deck then
+read at most 6.3 mV of error at fast and 11 mV at slow, and a code spread of 1.2 mV.
+
+Summing pair in triode at the fast corner
+-----------------------------------------
+
+The lower ea_out took the summing amplifier's input common mode with it. Its lvt pair needs only
+0.28 V of gate-source voltage at ff, 85 C, while its drains sit at the NMOS mirror's diode voltage
+(0.68 V), so the pair kept 53 mV of Vsd at 10 mA. Its gm fell, the summing loop's crossover at
+10 mA dropped from 4.9 to 2.7 MHz (sa_loop, fast) and the regulation loop's margin fell to
+39.6 degrees (loop, fast). The four mirrors are now nfet_01v8_lvt, which lowers the drains by
+about 0.1 V. The pair has 114 mV of Vsd there and the summing loop crosses at 4.7 MHz.
+
+Error amplifier output pole
+---------------------------
+
+With more room below its tail, the error amplifier's output resistance rose and its output pole
+moved down toward the loop crossover. The regulation loop read 43.5 degrees at fast and 10 mA
+(loop, fast, with R_g of two units). The tail went from 6 to 12 uA, which halves the output
+resistance and keeps the DC gain. The loop now reads 61 to 70 degrees at 10 mA over the corners,
+and the quiescent current 179 uA at tt.
+
+Lead capacitor after the range changes
+--------------------------------------
+
+After the three changes above, the 11x11 lead capacitor across the sense divider's upper leg led
+the cancellation again, and the feed-forward improvement at tt fell to 14.9 dB (trim, tt). A
+scan of the lead capacitor at R_f of 104 units gave 18.0 dB at 10x10, 22.8 dB at 9x9 and
+35.1 dB at 8x8, with the best code moving up as the lead shrinks. With 8x8 and R_f back at
+112 units the trim bench picks code 8 at tt and slow and 9 at fast, and the path improves
+rejection at 1 MHz by 25.1 dB at tt. The summing capacitor C_f stays at 6x6. A larger C_f also
+aligns the phase, but it puts a pole near 9 MHz into the regulation loop.
+
+Latched DC solution with an ideal load
+--------------------------------------
+
+One of 30 mismatch samples of the dc bench at fast read 438 V of output error. Between VIN of
+1.74 and 1.78 V at 10 mA the sweep jumped to a second solution with the pass device off and VOUT
+at -436 V, held there by the ideal 10 mA sink. That state needs a load that can pull VOUT below
+ground, which no real load does. The dc bench now clamps VOUT with a kit diode to VSS, and all
+30 samples at fast read at most 11.9 mV.

@@ -15,6 +15,9 @@ REGULATOR = """
 .subckt sky130_fd_pr__res_high_po_1p41 a b c L=1
 r1 a b 2k
 .ends
+.subckt sky130_fd_pr__diode_pw2nd_05v5 a c area=1 perim=1
+r1 a c 1e12
+.ends
 .subckt padripple VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3
 xreg VIN VSS VOUT sum toy_regulator
 rsum sum VSS 1k

@@ -51,19 +51,19 @@ C {lab_pin.sym} 400 -90 0 1 {name=l28 lab=nl2[8:0],VSS}
 C {lab_pin.sym} 380 -120 0 0 {name=l29 lab=VSS}
 T {10 units, 20 kOhm: ffo near 0.4 V keeps the bank nodes low} 160 -60 0 0 0.2 0.2 {}
 T {VIN/3 sense divider} 560 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 -400 0 0 {name=RT[199:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -430 0 1 {name=l32 lab=VIN,nt[198:0]}
-C {lab_pin.sym} 600 -370 0 1 {name=l33 lab=nt[198:0],tap}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -400 0 0 {name=RT[7:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -430 0 1 {name=l32 lab=VIN,nt[6:0]}
+C {lab_pin.sym} 600 -370 0 1 {name=l33 lab=nt[6:0],tap}
 C {lab_pin.sym} 580 -400 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 -250 0 0 {name=RB[99:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -280 0 1 {name=l35 lab=tap,nb[98:0]}
-C {lab_pin.sym} 600 -220 0 1 {name=l36 lab=nb[98:0],VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -250 0 0 {name=RB[3:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -280 0 1 {name=l35 lab=tap,nb[2:0]}
+C {lab_pin.sym} 600 -220 0 1 {name=l36 lab=nb[2:0],VSS}
 C {lab_pin.sym} 580 -250 0 0 {name=l37 lab=VSS}
-T {200 + 100 units, 3 uA} 620 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=CT W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {8 + 4 narrow units, about 3 uA: the 0.35 um strips carry a sixteenth of the 1.41 um units' substrate capacitance for the same resistance, so the distributed RC stays off the 1 MHz path} 620 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=CT W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -430 0 1 {name=l38 lab=VIN}
 C {lab_pin.sym} 700 -370 0 1 {name=l39 lab=tap}
-T {8x8, about 0.14 pF: the divider's lead matches the summing amplifier's lag at 1 MHz, so the cancellation is set by magnitude alone} 720 -450 0 0 0.2 0.2 {}
+T {5x5, about 60 fF: with the drawn tap node and the pair's gate, the divider's lead matches the summing amplifier's lag at 1 MHz, so the cancellation is set by magnitude alone} 720 -450 0 0 0.2 0.2 {}
 T {fixed level from VREF} 760 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -230 0 0 {name=RF[9:0] L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -260 0 1 {name=l40 lab=VREF,nf[8:0]}

@@ -49,7 +49,7 @@ C {lab_pin.sym} 620 -80 0 1 {name=l29 lab=d3}
 C {lab_pin.sym} 580 -50 0 0 {name=l30 lab=d2}
 C {lab_pin.sym} 620 -20 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 -50 0 1 {name=l32 lab=VSS}
-T {4/0.5 lvt units: mirror poles above 300 MHz; four in each output for gm 4x into the 3.8 pF pass gate. lvt puts d1 and d2 about 0.1 V lower, so the pair keeps 120 mV of Vsd at ff, 85 C with ea_out at 0.44 V} 0 10 0 0 0.2 0.2 {}
+T {4/0.5 lvt units: mirror poles above 300 MHz; four in each output for gm 4x into the 3.8 pF pass gate. lvt puts d1 and d2 about 0.1 V lower, so the pair keeps 110 mV of Vsd at ff, 85 C with ea_out at 0.45 V} 0 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=MP3[3:0] L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 1 {name=l33 lab=VIN}
 C {lab_pin.sym} 580 -250 0 0 {name=l34 lab=d3}
@@ -66,12 +66,12 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -400 0 0 {name=RF[111:0] L=7.5 model=
 C {lab_pin.sym} 1000 -430 0 1 {name=l41 lab=pg,nrf[110:0]}
 C {lab_pin.sym} 1000 -370 0 1 {name=l42 lab=nrf[110:0],sum}
 C {lab_pin.sym} 980 -400 0 0 {name=l43 lab=VSS}
-T {R_f, 56 bank units: r = 1.75 at code 8} 1020 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -250 0 0 {name=RFF[49:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -280 0 1 {name=l44 lab=sum,nrff[48:0]}
-C {lab_pin.sym} 1000 -220 0 1 {name=l45 lab=nrff[48:0],rb}
+T {R_f, 56 bank units: r = 1.87 at code 8} 1020 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -250 0 0 {name=RFF[45:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -280 0 1 {name=l44 lab=sum,nrff[44:0]}
+C {lab_pin.sym} 1000 -220 0 1 {name=l45 lab=nrff[44:0],rb}
 C {lab_pin.sym} 980 -250 0 0 {name=l46 lab=VSS}
-T {R_ff0, 25 bank units: trim span about +-20 % with the bank; 350 kOhm in all keeps ffo's load light} 1020 -270 0 0 0.2 0.2 {}
+T {R_ff0, 23 bank units: trim span -21 to +30 % with the bank, centred on the extracted core at code 8 (tt); 340 kOhm in all keeps ffo's load light} 1020 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CF W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -430 0 1 {name=l47 lab=sum}
 C {lab_pin.sym} 1200 -370 0 1 {name=l48 lab=pg}
