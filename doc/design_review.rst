@@ -80,10 +80,12 @@ it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the s
      - A bias whose start-up branch never fires, or never turns off, still passes a ratio row.
      - medium
      - bias_ratio reads 0 outside 3 to 8 uA or with the start-up branch above 1 % at the end.
-     - start bench, fault bias_startup_stuck
-     - Partly open. The stuck-on copy reads 0 at every corner and ramp. A copy without the
-       injector still starts from device leakage at tt with the 1 ms ramp and at fast, so it
-       reads 1 there. It is on the pending list.
+     - start bench, faults bias_startup_stuck and bias_startup_no_injector
+     - Fixed. The stuck-on copy reads 0 at every corner and ramp. A copy with the injector's
+       gate on VSS reads under 3e-4 at slow and tt with both ramps and at fast with the 1 us
+       ramp (start bench through ``signoff sim`` on a patched copy of the schematic), and the
+       faults check catches it. At fast with the 1 ms ramp it starts from device leakage alone
+       and reads 1, so that one condition cannot show a missing injector.
    * - 10
      - Bank nodes up to 0.8 V make the switch resistance uneven at ss, -20 C, 1.62 V.
      - low

@@ -169,3 +169,26 @@ One of 30 mismatch samples of the dc bench at fast read 438 V of output error. B
 at -436 V, held there by the ideal 10 mA sink. That state needs a load that can pull VOUT below
 ground, which no real load does. The dc bench now clamps VOUT with a kit diode to VSS, and all
 30 samples at fast read at most 11.9 mV.
+
+Distributed capacitance of the sense divider
+--------------------------------------------
+
+The first extraction of the drawn core moved the best code at tt from 8 to 13 and capped the
+rejection at 1 MHz near 60 dB, with a flat optimum that showed a phase error (trim, tt, extracted
+core). A plain ngspice AC deck with code 8 showed ffo/VIN at 1 MHz at 0.458 and 159 degrees,
+against 0.513 and 173 degrees on the schematic. The divider's 300 units of 1.41 um poly carried
+446 fF to the substrate along its 600 kOhm, which the schematic's resistor model leaves out.
+Scaling those capacitors down 15 times in the extracted netlist recovered half of the lag. The
+divider is now 8 + 4 units of 0.35 um poly at L = 50 um, which carry a sixteenth of the
+capacitance for the same resistance.
+
+Lead capacitor on the extracted core
+------------------------------------
+
+With the narrow divider, the lead capacitor was scanned on the extracted core (trim, tt, C_f
+6x6, R_f 112 units). Rejection at 1 MHz read 60.8 dB at 8x8, 70.0 dB at 6x6, 87.7 dB at 5x5 and
+74.5 dB at 4x4, with the best code at 10 from 6x6 down. The lead capacitor is 5x5. R_ff0 went
+from 25 to 23 bank units to bring the best code back to 8 at tt, with 7 at slow and 10 at fast.
+The bank's largest step grew from 3.8 to 4.1 % at tt and 4.6 % at slow. A C_f of 7x7 or more
+would also move the phase, but it takes the summing amplifier's closed-loop bandwidth below
+10 MHz at slow (9.5 MHz at 7x7, ffrc_core's own bench).
