@@ -56,7 +56,7 @@ whole: netlists
 	signoff sim signoff/padripple.toml whole --corner tt
 
 # needs matplotlib, which CI does not install
-plots: netlists
+plots: netlists build/ffrc_core.spice layout
 	$(PYTHON) doc/plots/make_plots.py
 
 clean:

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by working concrete cases through it, and a second set of
 cases came from a later reading of the plan and the specification. This table keeps each finding
 with its failing case, severity, the fix that went in, the bench or run that covers it and where
-it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the schematic
-(``signoff/crossings.toml`` where noted), unless a row names another run.
+it stands now. Figures come from ``signoff run signoff/padripple.toml`` (``signoff/crossings.toml``
+where noted) with the drawn core extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -23,30 +23,30 @@ it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the s
      - high
      - Pass device 2.4 mm at L = 0.25 um (three 800 um instances), with a design limit of 1 uA.
      - leak bench (row pass_leakage at fast), dc and loop at fast and 0 mA
-     - Fixed. 0.18 uA at fast. dc reads 7.1 mV of error at fast, the loop 90 degrees at 0 mA.
+     - Fixed. 0.18 uA at fast. dc reads 7.0 mV of error at fast, the loop 90 degrees at 0 mA.
    * - 2
      - An AC-coupled feed-forward path leaves only the loop below its corner, about 33 dB.
      - high
      - Feed-forward path DC coupled from a VIN/3 divider with a lead capacitor. New row psrr_band.
      - trim bench, psrr_band_db
-     - Fixed. Worst from 10 Hz to 1 MHz is 56.5 dB at tt and 49.0 dB at slow.
+     - Fixed. Worst from 10 Hz to 1 MHz is 63.3 dB at tt and 53.2 dB at slow.
    * - 3
      - A plain five-transistor error amplifier runs out of range at the fast corner and light
        load, and its zero-error output sits at a diode voltage.
      - high
      - The error amplifier is a PMOS-input OTA with an NMOS mirror load to VSS (case 11 below).
-       r is 1.75, and a resistor of about 2 R_f from the summing node to VSS lowers the ea_out
-       that a given pg needs by 15 %.
+       A resistor R_g from the summing node to VSS lowers the ea_out that a given pg needs. It
+       was about 2 R_f at first and is about 0.8 R_f now (row 15).
      - dc bench, ea_headroom_mv and vout_error_mv at every corner
-     - Fixed. ea_out spans 0.37 to 0.73 V over the corners with at least 164 mV of headroom. The
-       diode-voltage offset remains and gives 4.8 to 7.6 mV of output error.
+     - Fixed. ea_out spans 0.31 to 0.60 V over the corners with at least 305 mV of headroom. The
+       diode-voltage offset remains and gives 7.0 to 9.3 mV of output error.
    * - 4
      - The feed-forward signal built with the wrong sign doubles the ripple current.
      - high
      - ffo is the sensing device's drain and drives the summing amplifier's inverting input.
      - trim bench, ff_phase_deg and trim_at_end
-     - Fixed. The contribution of the path to pg/VIN at 1 MHz is at 64 degrees (tt), 62 (slow)
-       and 46 (fast), so the sign is right. It is not within 20 degrees of 0 as the plan
+     - Fixed. The contribution of the path to pg/VIN at 1 MHz is at 57 degrees (tt), 54 (slow)
+       and 54 (fast), so the sign is right. It is not within 20 degrees of 0 as the plan
        expected, because the difference of pg/VIN with the path on and off also holds the loop's
        own reaction, which is large at 1 MHz. No search ended on code 0 or 15.
    * - 5
@@ -60,20 +60,20 @@ it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the s
      - medium
      - Error amplifier pair 80/2 (160 um2), NMOS mirror 8/4, divider legs 1.41 um wide.
      - dc bench, vout_error_mismatch with 30 samples at each corner
-     - Fixed. Worst sample 12.1 mV at tt, 15.0 mV at slow and 13.0 mV at fast.
+     - Fixed. Worst sample 13.9 mV at tt, 16.2 mV at slow and 13.1 mV at fast.
    * - 7
      - The quiescent budget missed the feedback network and bias branches.
      - medium
      - R_f + R_ff near 350 kOhm, bias branches of 1 uA.
      - iq bench, dc bench rf_current_ua
-     - Fixed. 169 uA at tt. R_f carries 2.9 to 4.3 uA.
+     - Fixed. 179 uA at tt. R_f carries 3.3 to 5.0 uA.
    * - 8
      - A whole-circuit transient resolves the output ripple too coarsely to judge 40 dB.
      - medium
      - Detrended Fourier fit over 10 periods, tight tolerances, a kit-resistor divider of 1/321 as
        a calibration and a drift figure that voids the run above 50 uV.
      - whole bench, calibration_db and drift_uv
-     - Fixed. calibration_db is under 1e-5 dB and drift under 0.05 uV. With the feed-forward
+     - Fixed. calibration_db is under 1e-5 dB and drift under 0.08 uV. With the feed-forward
        path off the whole bench read 36.057 dB against the trim bench's 36.054 dB (tt, an
        earlier netlist, run once outside CI).
    * - 9
@@ -91,7 +91,7 @@ it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the s
      - low
      - Bank at the ffo end (about 0.4 V), switches 3.5/0.15 on VIN-driven inverters.
      - trim bench, bank_step_max_pct and bank_monotonic
-     - Open. The bank is monotonic at every corner, but its largest step is 3.8 % at tt and 4.0 %
+     - Open. The bank is monotonic at every corner, but its largest step is 4.1 % at tt and 4.6 %
        at slow against the 3.5 % target. It is on the pending list.
    * - 11
      - VIN ripple reaches ea_out and defeats the cancellation (second reading, case 1).
@@ -101,7 +101,7 @@ it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the s
        1 MHz on its NMOS gate) rode on every tail current and put 7 % of VIN on ea_out. The
        bias outputs now take their gate through a 1 MOhm, 3.3 pF filter.
      - trim bench, ff_improvement_db
-     - Fixed. The path improves rejection at 1 MHz by 20.0 dB at tt.
+     - Fixed. The path improves rejection at 1 MHz by 35.9 dB at tt.
    * - 12
      - The feed-forward pair's fixed level drifts with temperature, and the locked corners hide
        the crossings (second reading, case 2).
@@ -109,7 +109,7 @@ it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the s
      - The level comes from VREF through about 1 MOhm with 3.2 pF to VSS. New rows at
        ss, 1.98 V, -20 C and ff, 1.62 V, 85 C, with the code trimmed at 27 C and 1.8 V.
      - signoff/crossings.toml, rows psrr_1meg_crossing and psrr_band_crossing
-     - Fixed. 57.4 dB (band 52.4 dB) cold at 1.98 V, 57.1 dB (band 53.2 dB) hot at 1.62 V.
+     - Fixed. 64.6 dB (band 57.8 dB) cold at 1.98 V, 69.5 dB (band 60.3 dB) hot at 1.62 V.
    * - 13
      - An on-chip search under uncontrolled input ripple keeps the wrong code (second reading,
        case 3).
@@ -119,3 +119,44 @@ it stands now. Figures come from ``signoff run signoff/padripple.toml`` on the s
        between codes.
      - none yet
      - Not built. The rule stands with the trim logic on the pending list.
+   * - 14
+     - VIN couples onto ea_out, which reaches pg about 2.75 times over. 10 fF from VIN to ea_out
+       in a copy of the trim bench moved the best code to 0 and left 10.8 dB of improvement.
+     - high
+     - In the drawn core ea_out runs on metal2 between VSS lines over a VSS plate, away from VIN
+       rails and wells, and the summing pair sits at the ea_out pin. The extraction gives ea_out
+       no capacitance to VIN (5.9 fF to the summing tail, 3.3 fF to d1, 1.9 fF to VSS, 1.3 fF to
+       inm). The bank was re-centred on the extracted core (lead capacitor 5x5, R_ff0 of 23
+       units). New row trim_code_inside keeps the best code off 0 and 15.
+     - psrr_1meg_trimmed, ff_improvement_1meg and trim_code_inside on the extracted core;
+       psrr_1meg_mismatch (10 samples at tt)
+     - Fixed. Codes 8, 7 and 10 at tt, slow and fast, 79.1, 57.0 and 81.5 dB, 35.9 dB of
+       improvement at tt. The ten mismatch samples trim to codes 6 to 9 and read 73.9 to 87.3 dB.
+   * - 15
+     - With FF_EN low, or at a low code, ea_out had to climb near the error amplifier's tail at
+       fast and no load. Output error 32.3 mV with FF_EN low at code 0, and the code moved the
+       DC output by 8.5 mV with the path on.
+     - medium
+     - R_g of two units (about 0.8 R_f) lowers the ea_out that a given pg needs by 30 % and
+       makes ea_out almost independent of the code. The lower input common mode then needed lvt
+       mirrors in the summing amplifier, and the error amplifier's tail went to 12 uA to keep its
+       output pole above the loop crossover (doc/failures.rst). New rows vout_error_ff_off and
+       code_shift (the project's own 3 mV).
+     - modes bench, rows vout_error_ff_off and code_shift at every corner
+     - Fixed. FF_EN low reads at most 10.9 mV (slow), and the code moves VOUT by at most 1.23 mV
+       (fast).
+   * - 16
+     - A trimmed part can sit at code 0 or 15, where the loops had been measured only on copies
+       of the decks (54.4 degrees at code 15, slow, 10 mA).
+     - medium
+     - None needed in the circuit. New rows on copies of the loop decks at codes 0 and 15.
+     - loop_code and sa_loop_code benches, rows phase_margin_code_ends and
+       sa_phase_margin_code_ends
+     - Fixed. Worst 51.3 degrees (regulation loop, code 15, slow, 10 mA) and 81.0 degrees
+       (summing loop, tt).
+   * - 17
+     - A bias copy whose injector gate is on VSS was thought to start from leakage at tt.
+     - low
+     - Planted as fault bias_startup_no_injector. Row 9 gives what the start bench read.
+     - faults check, spec:bias_startup
+     - Fixed. Caught at slow and tt with both ramps and at fast with the 1 us ramp.

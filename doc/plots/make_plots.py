@@ -1,4 +1,4 @@
-"""Draw the datasheet curves from the trim and loop benches at tt (schematic).
+"""Draw the datasheet curves from the trim and loop benches at tt (extracted core).
 
 Run with `make plots`; it needs matplotlib, which CI does not install.
 """
@@ -40,7 +40,7 @@ def psrr_plot():
     axes.axhline(40, color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("rejection (dB)")
-    axes.set_title("padripple supply rejection, tt, 10 mA, schematic")
+    axes.set_title("padripple supply rejection, tt, 10 mA, extracted core")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -57,7 +57,7 @@ def loop_plot():
         phase_axes.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), label=load)
     gain_axes.axhline(0, color="gray", linewidth=0.8)
     gain_axes.set_ylabel("|T| (dB)")
-    gain_axes.set_title("padripple loop gain, tt, schematic")
+    gain_axes.set_title("padripple loop gain, tt, extracted core")
     phase_axes.axhline(-180, color="gray", linewidth=0.8)
     phase_axes.set_ylabel("phase (deg)")
     phase_axes.set_xlabel("frequency (Hz)")

@@ -19,31 +19,54 @@ through it cancels. A 4-bit resistor bank trims the summing gain once per part a
 
 ## Results
 
-All figures come from `signoff run signoff/padripple.toml` (and `signoff/crossings.toml` for the
-crossings) on the schematic netlists, with estimated wire loads. None comes from an extracted
-layout yet, because the core is not drawn.
+ffrc_core is drawn (layout/ffrc_core.tcl), and every bench simulates its extraction with
+capacitance. Bias, error amplifier and pass stage stay schematic. The extracted figures come from
+`signoff run signoff/padripple.toml` in a fresh clone under `.ci/run`. The schematic figures in
+parentheses come from `signoff run --only spec` on a copy of the same configuration whose ffrc_core
+has no layout key, so that build/ffrc_core.spice is simulated. signoff's own table calls every
+row "schematic", because three of the four blocks are.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Rejection at 1 MHz, 10 mA, whole-circuit transient (dB) | at least 40 | 59.6 | 52.7 | 60.8 |
-| Start-up time (us) | at most 100 | 8.0 | 12.6 | 7.2 |
-| Rejection at 1 MHz, 10 mA, trimmed code, AC (dB) | at least 40 | 59.6 | 52.7 | 60.8 |
-| Trimmed code | | 6 | 4 | 8 |
-| Worst rejection 10 Hz to 1 MHz (dB) | at least 40 | 56.5 | 49.0 | 56.0 |
-| Improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 20.0 | | |
-| Rejection at 10 MHz, stretch (dB) | at least 30 | 53.2 | 53.6 | 54.8 |
-| Dropout at 10 mA (mV) | at most 300, slow | | 85.4 | |
-| Output error, no trim (mV) | at most 30 | 4.8 | 7.6 | 7.1 |
-| Output error, worst of 30 mismatch samples (mV) | at most 30 | 12.1 | 15.0 | 13.0 |
-| Phase margin at 10 mA / 0 mA (deg) | at least 45 | 61.4 / 90.0 | 58.9 / 90.0 | 64.9 / 90.2 |
-| Load step dip, 0.1 to 10 mA in 1 us (mV) | at most 60 | 2.9 | 2.7 | 4.9 |
-| Quiescent current at no load (uA) | at most 200, tt | 169 | | |
-| Summing amplifier phase margin, worst of 0 and 10 mA (deg) | at least 45 | 84.8 | 83.9 | 77.5 |
+| Rejection at 1 MHz, 10 mA, whole-circuit transient (dB) | at least 40 | 79.1 (60.9) | 57.0 (54.5) | 81.6 (62.4) |
+| Start-up time (us) | at most 100 | 7.0 (7.1) | 11.8 (11.9) | 5.9 (6.0) |
+| Rejection at 1 MHz, 10 mA, trimmed code, AC (dB) | at least 40 | 79.1 (60.9) | 57.0 (54.5) | 81.5 (62.4) |
+| Trimmed code | | 8 (5) | 7 (3) | 10 (7) |
+| Rejection at 1 MHz, 10 mismatch samples each trimmed (dB) | at least 40 | 73.9 to 87.3 (60.6 to 61.4) | | |
+| Trimmed code over those samples | | 6 to 9 (2 to 7) | | |
+| Worst rejection 10 Hz to 1 MHz (dB) | at least 40 | 63.3 (59.5) | 53.2 (51.2) | 64.3 (60.3) |
+| Improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 35.9 (17.4) | | |
+| Rejection at 10 MHz, stretch (dB) | at least 30 | 54.3 (53.1) | 54.6 (53.6) | 55.0 (53.9) |
+| Dropout at 10 mA (mV) | at most 300, slow | | 84.9 (84.9) | |
+| Output error, no trim (mV) | at most 30 | 7.4 (7.4) | 9.3 (9.3) | 7.0 (7.0) |
+| Output error, worst of 30 mismatch samples (mV) | at most 30 | 13.9 (12.9) | 16.2 (15.2) | 13.1 (12.1) |
+| Output error with FF_EN low, codes 0, 8, 15 (mV) | at most 30 | 8.9 (8.9) | 10.9 (10.9) | 8.5 (8.5) |
+| DC shift of VOUT over the 16 codes (mV) | at most 3, own limit | 0.42 (0.42) | 0.61 (0.61) | 1.23 (1.23) |
+| Phase margin at 10 mA / 0 mA (deg) | at least 45 | 64.7 / 90.0 (65.8 / 90.0) | 57.5 / 90.0 (59.7 / 90.0) | 69.0 / 90.0 (69.2 / 90.0) |
+| Phase margin at codes 0 and 15, worst (deg) | at least 45 | 59.2 (60.8) | 51.3 (53.9) | 64.0 (64.6) |
+| Load step dip, 0.1 to 10 mA in 1 us (mV) | at most 60 | 2.2 (2.2) | 2.1 (2.1) | 2.8 (2.7) |
+| Quiescent current at no load (uA) | at most 200, tt | 179 (179) | | |
+| Summing amplifier phase margin, worst of 0 and 10 mA (deg) | at least 45 | 83.3 (88.6) | 83.9 (88.5) | 85.3 (91.6) |
+| Same at codes 0 and 15, worst (deg) | at least 45 | 81.0 (86.8) | 81.5 (86.6) | 82.0 (89.1) |
 | Bias current after a 1 us and 1 ms ramp, over its operating point | at least 0.95 | 0.9999 | 0.9999 | 1.0000 |
 | Pass device leakage, gate 0.25 V below VIN (uA) | at most 1, fast | | | 0.18 |
 
-At the crossings, with the code still trimmed at 27 C and 1.8 V, rejection at 1 MHz is 57.4 dB
-at ss, 1.98 V, -20 C and 57.1 dB at ff, 1.62 V, 85 C (worst in band 52.4 and 53.2 dB).
+The lead capacitor and R_ff0 were chosen on the extracted core, which is why the schematic
+figures sit lower and trim to lower codes (doc/failures.rst, "Lead capacitor on the extracted
+core").
+
+At the crossings, with the code still trimmed at 27 C and 1.8 V, rejection at 1 MHz is 64.6 dB
+at ss, 1.98 V, -20 C and 69.5 dB at ff, 1.62 V, 85 C (worst in band 57.8 and 60.3 dB), from
+`signoff run signoff/crossings.toml` on the extracted core. Each block's shortest benches at five
+more crossings are in doc/crossings.rst, made outside CI by `make crossings`.
+
+The drawn core measures 201.4 x 144.6 um (29,111 um2). In `signoff run signoff/ffrc_core.toml`
+it is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its summing
+amplifier closes the loop from ea_out to pg at 12.1 MHz (tt), 10.8 MHz (slow) and 11.8 MHz
+(fast) into a stand-in pass gate (a 3.56 pF kit MIM with 10 kOhm), against the 10 MHz that the
+plan asks of it.
+
+![The drawn core](doc/plots/ffrc_core.png)
 
 The rows of the model and of the start-up trim logic are not built yet. signoff/pending lists
 them with everything else that is still open.
@@ -53,7 +76,7 @@ them with everything else that is still open.
 ![Loop gain at tt](doc/plots/loop_tt.png)
 
 The plots come from `make plots` (doc/plots/make_plots.py), which runs the trim and loop benches
-at tt on the schematic.
+at tt on the extracted core, and `make layout-plot` (layout/plot.py), which draws the core's GDS.
 
 ## Running it
 
@@ -67,12 +90,19 @@ configuration in signoff/:
 
     make test
 
+The drawn core alone, from the Magic script to DRC, LVS, extraction and its own bench:
+
+    make layout
+    signoff run signoff/ffrc_core.toml
+
 CI runs `.ci/run`, which installs what it needs, builds the netlists from the xschem sources and
-calls `make test`.
+calls `make test`, which draws the core first. `make crossings` runs the block benches at the
+corner crossings outside CI.
 
 ## Tools
 
-The project needs ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
+The project needs ngspice, xschem, Magic, netgen, KLayout (and its Python module, for the layout
+plot) and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
 command that judges the benches against the specification's limits (`signoff help`). Only a run
 whose last line reads SIGNOFF PASS is signed off. While signoff/pending has entries, the
 verdict is SIGNOFF OPEN, and the last sign-off line of `make test` starts with
@@ -84,7 +114,9 @@ verdict is SIGNOFF OPEN, and the last sign-off line of `make test` starts with
 |---|---|
 | xschem/ | leaf schematics: bias, error_amp, feedforward_amp, summing_amp, trim_bank, pass_stage |
 | spice/ | ffrc_core and the padripple top, hand-written SPICE |
+| layout/ | the Magic script that draws ffrc_core, and its plot |
 | benches/ | ngspice decks, the trim and whole command benches and their measurement code |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | the crossings configuration and its table generator, outside CI |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review, design failures and plots |
+| doc/ | design review, design failures, the crossings table and plots |
