@@ -149,9 +149,10 @@ where noted) with the drawn core extracted, unless a row names another run.
      - A trimmed part can sit at code 0 or 15, where the loops had been measured only on copies
        of the decks (54.4 degrees at code 15, slow, 10 mA).
      - medium
-     - None needed in the circuit. New rows on copies of the loop decks at codes 0 and 15.
-     - loop_code and sa_loop_code benches, rows phase_margin_code_ends and
-       sa_phase_margin_code_ends
+     - None needed in the circuit. The loop decks take the code as a parameter (8 unless a row
+       sets another), and new rows run them at codes 0 and 15.
+     - loop and sa_loop decks as benches loop_code and sa_loop_code, rows
+       phase_margin_code_ends and sa_phase_margin_code_ends
      - Fixed. Worst 51.3 degrees (regulation loop, code 15, slow, 10 mA) and 81.0 degrees
        (summing loop, tt).
    * - 17

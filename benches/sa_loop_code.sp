@@ -1,60 +1,0 @@
-* padripple summing amplifier loop gain at a given trim code, loaded by the pass gate
-
-vsupply supply 0 {vdd}
-rsupply supply VIN 0.1
-vss VSS 0 0
-vref ref 0 0.6
-rref ref VREF 10k
-cref VREF VSS 2p
-
-* trim pins from {code}, feed-forward on
-.param bit0 = {code - 2 * floor(code / 2)}
-.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
-.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
-.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
-rup_trim0 supply TRIM0 {bit0 > 0.5 ? 1k : 1e12}
-rdown_trim0 TRIM0 VSS {bit0 > 0.5 ? 1e12 : 1k}
-rup_trim1 supply TRIM1 {bit1 > 0.5 ? 1k : 1e12}
-rdown_trim1 TRIM1 VSS {bit1 > 0.5 ? 1e12 : 1k}
-rup_trim2 supply TRIM2 {bit2 > 0.5 ? 1k : 1e12}
-rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
-rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
-rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
-rffen supply FF_EN 1k
-
-cout VOUT esr 1u
-resr esr VSS 50m
-iload VOUT VSS {iload}
-
-.include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum inm padripple_open
-
-* outer loop closed at DC and open in the sweep, so ea_out holds still
-lopen vfb vfb_ea 1e6
-copen vfb_ea VSS 1
-
-* the summing amplifier's inverting gate draws no DC
-vinject inm sum dc 0 ac 1
-iinject 0 inm dc 0 ac 0
-
-* the bias core has a zero-current state, so the operating point is steered off it
-.nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
-
-.control
-set noaskquit
-
-* voltage injection, then current injection at the same break
-ac dec 40 1 1g
-let voltage_ratio = -v(sum) / v(inm)
-alter vinject ac = 0
-alter iinject ac = 1
-ac dec 40 1 1g
-let current_ratio = i(vinject) / (1 - i(vinject))
-
-* the gate's own capacitance loads the break at high frequency, so the two ratios are combined
-let loop_gain = (ac1.voltage_ratio * current_ratio - 1) / (current_ratio + 1)
-set wr_singlescale
-wrdata sa_loop.txt loop_gain
-.endc
-
-.end
