@@ -667,18 +667,11 @@ proc up {net point} {
     lassign $point x y
     drop_up $net $x $y
 }
-up VREF [lindex $rref_points 0]
-up lev [lindex $rref_points end]
-up sum [lindex $rg_points 0]
-up VSS [lindex $rg_points end]
-up VIN [lindex $rt_points 0]
-up tap [lindex $rt_points end]
-up tap [lindex $rb_points 0]
-up VSS [lindex $rb_points end]
-up ffo [lindex $rl1_points 0]
-up VSS [lindex $rl1_points end]
-up ffr [lindex $rl2_points 0]
-up VSS [lindex $rl2_points end]
+foreach {chain first last} {rref VREF lev rg sum VSS rt VIN tap rb tap VSS rl1 ffo VSS rl2 ffr VSS} {
+    set points [set ${chain}_points]
+    up $first [lindex $points 0]
+    up $last [lindex $points end]
+}
 drop_up s1 [expr {[column_x loads $rd_col] - 0.4}] [head_y loads 0 bottom]
 drop_up s2 [expr {[column_x loads $rd_col] + 0.4}] [head_y loads 0 top]
 foreach {net k} $feedback_taps { up $net [lindex $feedback_points $k] }
