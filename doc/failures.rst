@@ -192,3 +192,46 @@ from 25 to 23 bank units to bring the best code back to 8 at tt, with 7 at slow 
 The bank's largest step grew from 3.8 to 4.1 % at tt and 4.6 % at slow. A C_f of 7x7 or more
 would also move the phase, but it takes the summing amplifier's closed-loop bandwidth below
 10 MHz at slow (9.5 MHz at 7x7, ffrc_core's own bench).
+
+Model composed through an opened loop
+-------------------------------------
+
+The first fit of padripple_model split two AC runs of the regulator with the loop opened at vfb
+(a VIN run and a run driving vfb_ea through the break, as the loop bench does) and closed the
+model's loop through a plain divider, vfb = VOUT/2. Composed in Python at 1 MHz, the fitted terms
+gave 51.2 to 59.2 dB over the 16 codes against 56.2 to 79.1 dB from the transistors' search
+(extracted core, tt), so 23 dB short at code 8. The error amplifier's input capacitance loads the
+divider's 60 kOhm, so once the loop is opened the divider node no longer sits at VOUT/2. It
+follows vfb_ea by about -0.26 + 0.12j at 1 MHz and carries VIN through the input pair. The split
+of the opened loop is also ill-conditioned below about 100 kHz, where the loop gain leaves both
+runs with almost no signal at vfb_ea. The model bench now splits a VIN run and a load-current run
+of the closed regulator, so every node is taken per VIN with VOUT held and per VOUT with VIN held.
+VIN's own coupling onto ea_out and pg is the part with VOUT held, and it includes the path
+through the error amplifier's input. Composed the same way, the terms give 79.03 dB at code 8
+against 79.06 dB, and every other code within 0.02 dB.
+
+Pass device transconductance from the operating point
+-----------------------------------------------------
+
+The device tables of the operating point give the pass device 98.2 mS and 2.95 mS at 10 mA (tt),
+but the gm that the regulator sees at its terminals, solved from the VIN and load runs, is
+95.9 mS, because the drawn source and drain resistance of the 2.4 mm device sits in series. The
+model takes gm and gds from the AC solve (real to within 1e-4 up to 10 MHz), and the operating
+point only for the gate capacitance and the divider current.
+
+Parameter reader in two simulators
+----------------------------------
+
+The model's parameter reader first used one $sscanf with a trailing %s to catch extra words.
+Verilator returns -1 where Icarus returns the count of fields read, so Verilator stopped on every
+valid line. Icarus, for its part, refuses output arguments on functions. Lines are now split into
+words by a task, the value is checked for number characters and then read with %f alone.
+
+Load-step dip of the linear model
+---------------------------------
+
+The model is linearised at 10 mA, and the load step starts from 0.1 mA, where the pass device's
+gm is far lower and the loop crosses over later. The model reads a dip of 0.71 mV at tt against
+2.23 mV from the transistors (model bench, tt), 0.71 against 2.11 mV at slow and 0.80 against
+2.69 mV at fast. The rejection at 10 mA is unaffected, and the dip is printed beside the
+transistors' figure and gates nothing.
