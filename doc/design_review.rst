@@ -117,8 +117,11 @@ where noted) with the drawn core extracted, unless a row names another run.
      - The logic must compare output to input ripple for each code under a known steady ripple,
        keep code 8 when the input ripple is too small, and be tested with ripple that changes
        between codes.
-     - none yet
-     - Not built. The rule stands with the trim logic on the pending list.
+     - logic bench (row trim_logic_bench), planted fault trim_output_only
+     - Fixed in the logic. trim_search compares the cross-multiplied ratio, falls back to code 8
+       on any code with too little input ripple, and passes 26 cases in Icarus and Verilator,
+       among them input ripple that changes between codes (doc/trim_logic.rst). The planted
+       search on the output alone fails 12 checks.
    * - 14
      - VIN couples onto ea_out, which reaches pg about 2.75 times over. 10 fF from VIN to ea_out
        in a copy of the trim bench moved the best code to 0 and left 10.8 dB of improvement.
