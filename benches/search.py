@@ -113,8 +113,11 @@ def pin_alters(code=None, ff_on=None):
 
 # Decks
 
-def bench_deck(corner, title, supply, load, code, ff_on, control, extra="", nodeset=True):
-    """Return a deck of padripple in its bench, with the supply source lines, load and .control body given."""
+def bench_deck(corner, title, supply, load, code, ff_on, control, extra="", nodeset=True, pins=None):
+    """Return a deck of padripple in its bench, with the supply source lines, load and .control body given.
+
+    pins replaces the resistors that tie the logic pins for code and ff_on.
+    """
     # The bias core has a zero-current state, so the operating point is steered off it.
     # A transient with uic would start from the nodeset, so it goes without.
     steering = f"\n{NODESET}\n" if nodeset else ""
@@ -132,7 +135,7 @@ rref ref VREF 10k
 cref VREF VSS 2p
 
 * logic pins
-{pin_resistors(code, ff_on)}
+{pin_resistors(code, ff_on) if pins is None else pins}
 
 * output
 cout VOUT esr 1u
@@ -217,9 +220,13 @@ def search_file(code):
     return f"search_{code:02d}.txt"
 
 
-def search_deck(corner):
-    """Return the deck that sweeps every trim code at 1 MHz, at 27 C and 1.8 V whatever the corner."""
-    steps = [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
+def search_deck(corner, at_corner=False):
+    """Return the deck that sweeps every trim code at 1 MHz, at 27 C and 1.8 V whatever the corner.
+
+    With at_corner, the sweep runs at the corner's own supply and temperature.
+    """
+    steps = [] if at_corner else [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
+    where = "the corner's supply and temperature" if at_corner else f"{SEARCH_TEMP} C and {SEARCH_VDD} V"
     for code in measure.CODES:
         steps += [
             f"* code {code}",
@@ -230,7 +237,7 @@ def search_deck(corner):
         ]
     return bench_deck(
         corner,
-        f"padripple trim code search at {SEARCH_TEMP} C and {SEARCH_VDD} V, {LOAD_A * 1e3:g} mA",
+        f"padripple trim code search at {where}, {LOAD_A * 1e3:g} mA",
         "vsupply supply 0 dc {vdd} ac 1",
         f"iload VOUT VSS {LOAD_A:g}",
         POWER_ON_CODE,
@@ -248,16 +255,23 @@ def read_search(folder):
     return rejection
 
 
-def search_code(corner, report):
+def search_code(corner, report, at_corner=False):
     """Run the search and return (code, at_end) from measure.best_code; report(text) takes the table."""
-    stdout = run_ngspice(corner, "search", search_deck(corner), [search_file(code) for code in measure.CODES])
+    code, at_end, _ = search_rejection(corner, report, at_corner)
+    return code, at_end
+
+
+def search_rejection(corner, report, at_corner=False):
+    """Run the search and return (code, at_end, {code: rejection in dB})."""
+    deck = search_deck(corner, at_corner)
+    stdout = run_ngspice(corner, "search", deck, [search_file(code) for code in measure.CODES])
     check_regulation(stdout, [f"code{code}" for code in measure.CODES])
     rejection = read_search(corner.directory)
     code, at_end = measure.best_code(rejection)
     for candidate, value in rejection.items():
         mark = " <" if candidate == code else ""
         report(f"search code {candidate:2d}: {value:8.3f} dB{mark}")
-    return code, at_end
+    return code, at_end, rejection
 
 
 def figure(name, value):
