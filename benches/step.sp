@@ -7,10 +7,20 @@ vref ref 0 0.6
 rref ref VREF 10k
 cref VREF VSS 2p
 
-rtrim0 VSS TRIM0 1k
-rtrim1 VSS TRIM1 1k
-rtrim2 VSS TRIM2 1k
-rtrim3 supply TRIM3 1k
+* trim pins from {code}, feed-forward on; code 8 unless a run sets another
+.param code = 8
+.param bit0 = {code - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
+rup_trim0 supply TRIM0 {bit0 > 0.5 ? 1k : 1e12}
+rdown_trim0 TRIM0 VSS {bit0 > 0.5 ? 1e12 : 1k}
+rup_trim1 supply TRIM1 {bit1 > 0.5 ? 1k : 1e12}
+rdown_trim1 TRIM1 VSS {bit1 > 0.5 ? 1e12 : 1k}
+rup_trim2 supply TRIM2 {bit2 > 0.5 ? 1k : 1e12}
+rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
+rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
+rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
 rffen supply FF_EN 1k
 
 cout VOUT esr 1u
@@ -35,6 +45,7 @@ let dip_mv = (vout_before - vout_low) * 1e3
 let overshoot_mv = (vout_high - vout_loaded) * 1e3
 echo "dip_mv = $&dip_mv"
 echo "overshoot_mv = $&overshoot_mv"
+wrdata step.txt v(VOUT)
 .endc
 
 .end

@@ -1,0 +1,44 @@
+* padripple line step, VIN 1.62 to 1.98 V in 1 us and back, 10 mA, trimmed code
+
+vsupply supply 0 pwl(0 1.62 20u 1.62 21u 1.98 120u 1.98 121u 1.62)
+rsupply supply VIN 0.1
+vss VSS 0 0
+vref ref 0 0.6
+rref ref VREF 10k
+cref VREF VSS 2p
+
+* trim pins from {code}, feed-forward on
+.param code = 8
+.param bit0 = {code - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
+rup_trim0 supply TRIM0 {bit0 > 0.5 ? 1k : 1e12}
+rdown_trim0 TRIM0 VSS {bit0 > 0.5 ? 1e12 : 1k}
+rup_trim1 supply TRIM1 {bit1 > 0.5 ? 1k : 1e12}
+rdown_trim1 TRIM1 VSS {bit1 > 0.5 ? 1e12 : 1k}
+rup_trim2 supply TRIM2 {bit2 > 0.5 ? 1k : 1e12}
+rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
+rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
+rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
+rffen supply FF_EN 1k
+
+cout VOUT esr 1u
+resr esr VSS 50m
+iload VOUT VSS 10m
+
+.include ../spice/padripple.spice
+xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+
+* the bias core has a zero-current state, so the operating point is steered off it
+.nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
+
+.control
+set noaskquit
+set num_threads=1
+save VIN VOUT
+tran 10n 220u 0 50n
+wrdata line_step.txt v(VIN) v(VOUT)
+.endc
+
+.end

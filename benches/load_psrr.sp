@@ -1,0 +1,49 @@
+* padripple supply rejection at 1 MHz against load current, trimmed code
+
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply VIN 0.1
+vss VSS 0 0
+vref ref 0 0.6
+rref ref VREF 10k
+cref VREF VSS 2p
+
+* trim pins from {code}, feed-forward on
+.param code = 8
+.param iload = 0.01
+.param bit0 = {code - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
+rup_trim0 supply TRIM0 {bit0 > 0.5 ? 1k : 1e12}
+rdown_trim0 TRIM0 VSS {bit0 > 0.5 ? 1e12 : 1k}
+rup_trim1 supply TRIM1 {bit1 > 0.5 ? 1k : 1e12}
+rdown_trim1 TRIM1 VSS {bit1 > 0.5 ? 1e12 : 1k}
+rup_trim2 supply TRIM2 {bit2 > 0.5 ? 1k : 1e12}
+rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
+rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
+rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
+rffen supply FF_EN 1k
+
+cout VOUT esr 1u
+resr esr VSS 50m
+iload VOUT VSS {iload}
+
+.include ../spice/padripple.spice
+xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+
+* the bias core has a zero-current state, so the operating point is steered off it
+.nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9
+
+.control
+set noaskquit
+set num_threads=1
+op
+let vout_v = v(VOUT)
+echo "vout_v = $&vout_v"
+ac lin 3 0.5meg 1.5meg
+let rejection = -db(v(VOUT) / v(VIN))
+let psrr_1meg_db = rejection[1]
+echo "psrr_1meg_db = $&psrr_1meg_db"
+.endc
+
+.end
