@@ -112,6 +112,22 @@ def integrator_lines(channel):
     return lines
 
 
+def high_pass_lines(channel, gain):
+    """Two first-order high-pass stages, so that a linear drift of VOUT after a code change reads as
+    nothing over a window, where one stage leaves an offset that a window of sin turns into signal."""
+    lines = [f"b_{channel}_copy {channel}_copy 0 v = v({channel.upper()})"]
+    stage_in = f"{channel}_copy"
+    for stage, (scale, out) in enumerate(((gain, f"{channel}_hp1"), (1.0, f"{channel}_hp")), start=1):
+        low = f"{channel}_low{stage}"
+        lines += [
+            f"r_{low} {stage_in} {low} {HIGH_PASS_S / INTEGRATOR_F:g}",
+            f"c_{low} {low} 0 {INTEGRATOR_F:g}",
+            f"b_{out} {out} 0 v = {scale:g} * (v({stage_in}) - v({low}))",
+        ]
+        stage_in = out
+    return lines
+
+
 def detector_lines():
     """Behavioural synchronous detector of the testbench, outside the IP."""
     period = PERIOD_S
@@ -125,14 +141,8 @@ def detector_lines():
         ".model detector_reset sw vt=0.5 vh=0 ron=1 roff=1e15",
         "",
         "* high-pass copies of VIN and VOUT, the same on both channels",
-        "b_vin_copy vin_copy 0 v = v(VIN)",
-        f"r_vin_low vin_copy vin_low {HIGH_PASS_S / INTEGRATOR_F:g}",
-        f"c_vin_low vin_low 0 {INTEGRATOR_F:g}",
-        "b_vin_hp vin_hp 0 v = v(vin_copy) - v(vin_low)",
-        "b_vout_copy vout_copy 0 v = v(VOUT)",
-        f"r_vout_low vout_copy vout_low {HIGH_PASS_S / INTEGRATOR_F:g}",
-        f"c_vout_low vout_low 0 {INTEGRATOR_F:g}",
-        f"b_vout_hp vout_hp 0 v = {OUTPUT_GAIN:g} * (v(vout_copy) - v(vout_low))",
+        *high_pass_lines("vin", 1.0),
+        *high_pass_lines("vout", OUTPUT_GAIN),
         "",
     ]
     lines += integrator_lines("vin") + integrator_lines("vout")

@@ -235,3 +235,15 @@ gm is far lower and the loop crosses over later. The model reads a dip of 0.71 m
 2.23 mV from the transistors (model bench, tt), 0.71 against 2.11 mV at slow and 0.80 against
 2.69 mV at fast. The rejection at 10 mA is unaffected, and the dip is printed beside the
 transistors' figure and gates nothing.
+
+Start-up search misled by settling drift
+----------------------------------------
+
+In the first whole-circuit run with trim_search acting, the logic picked code 9 at fast where
+the AC sweep at the corner has code 10, and the rejection after the search was 77.3 dB against
+81.5 dB (whole_logic bench, extracted core, first CI run). VOUT still drifted by about 1 uV a
+microsecond two microseconds after each code change, against an output ripple of 0.7 uV at code
+10. One high-pass stage ahead of the testbench's synchronous detector turns a linear drift into
+an offset, and an offset over one window of sin reads as ripple. The detector now has two
+high-pass stages on each channel, the same on VIN and VOUT, so a linear drift reads as nothing.
+The logic then picked the AC sweep's code at every corner (8, 13 and 10).

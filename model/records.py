@@ -129,7 +129,7 @@ def main(arguments=None):
         typical = next((run for run in runs if run[0] == 27.0), None)
         if typical is None:
             raise measure.MeasureError("no run at 27 C")
-        work = options.runs / "records"
+        work = (options.runs / "records").resolve()
         work.mkdir(parents=True, exist_ok=True)
         runner = model.build_models(work)["verilator"]
 
