@@ -20,7 +20,8 @@ DASH = "—"
 # signoff's netlist column reads "schematic" for these rows because three of the four blocks are,
 # so the label is set here from the bench instead.
 WHOLE_REGULATOR = {
-    "trim", "whole", "loop", "sa_loop", "dc", "dropout", "step", "iq", "leak", "modes", "loop_code", "sa_loop_code",
+    "trim", "whole", "whole_logic", "loop", "sa_loop", "dc", "dropout", "step", "iq", "leak", "modes", "loop_code",
+    "sa_loop_code",
 }
 OTHER_LABELS = {"start": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic"}
 

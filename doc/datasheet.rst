@@ -1,0 +1,193 @@
+padripple: 1.2 V low-dropout regulator with feed-forward ripple cancellation
+=============================================================================
+
+padripple is a 1.2 V, 10 mA low-dropout regulator for SKY130. It feeds a radio and a
+biopotential ADC from a shared 1.8 V rail (1.62 to 1.98 V) that also carries a buck converter, a
+charger and a digital core, and it keeps supply rejection above 40 dB from DC to 1 MHz. A plain
+PMOS regulator loses its rejection once the error amplifier runs out of loop gain, a few hundred
+kilohertz up. padripple adds feed-forward ripple cancellation: a feed-forward amplifier copies
+the ripple on VIN, and a summing amplifier adds that copy to the error amplifier's output at the
+pass gate, so the gate follows VIN with gain 1 + gds/gm of the pass device and no ripple current
+flows into the output. A 4-bit resistor bank trims the summing gain once per part.
+
+The output needs an off-chip 1 uF capacitor with an ESR of about 50 mOhm. VREF is a 0.6 V
+reference from the SoC.
+
+Block diagram
+-------------
+
+::
+
+    VIN ─┬───────────┬──────────────────────────────┬──────────────────┐
+         │           │ VIN/3, DC coupled            │                  │
+      [bias]──ib──>[feedforward_amp]──ffo──┐        │             [pass_stage]
+         │           ^ FF_EN               v (-)    │                  │ pfet_01v8
+         │           │         [summing_amp + trim_bank]─────pg────────┤
+         └──ib──>[error_amp]──ea_out──>(+)     ^ TRIM[3:0]             ├── VOUT
+     VREF 0.6 V ──>│     ^ vfb ────────────────────────────────────────┘   (divider of 2)
+
+The feed-forward amplifier, the summing amplifier and the trim bank form one drawn, matched
+core (ffrc_core). Bias, error amplifier and pass stage are schematic views.
+
+Pins
+----
+
+=========  =========  ==================  ==================================================
+Pin        Direction  Level               Function
+=========  =========  ==================  ==================================================
+VIN        supply     1.62 to 1.98 V      input rail
+VSS        ground     0 V
+VREF       input      0.6 V               reference, through the SoC's own source impedance
+VOUT       output     1.2 V, 0 to 10 mA   regulated output, 1 uF with 50 mOhm ESR off chip
+TRIM[3:0]  input      CMOS on VIN         static trim code of the summing gain, default 8
+FF_EN      input      CMOS on VIN         feed-forward path on when high
+=========  =========  ==================  ==================================================
+
+Electrical characteristics
+--------------------------
+
+The table below is written by ``make characteristics`` (doc/characteristics.py) from the last
+``signoff run signoff/padripple.toml`` of CI. Conditions are those of each bench: VIN fed
+through 0.1 Ohm, VREF 0.6 V through 10 kOhm, 1 uF with 50 mOhm ESR at the output, and the
+corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff,
+1.98 V, 85 C, low resistors and capacitors). Each row says whether it comes from the extracted
+core, a schematic or the model.
+
+.. include:: characteristics.rst
+
+Operation
+---------
+
+The error amplifier compares half of VOUT with VREF and drives ea_out. The summing amplifier
+sets the pass gate to pg = (1 + r) ea_out - r ffo, where r is the ratio of its feedback resistor
+to the feed-forward resistor plus the trim bank. The feed-forward amplifier senses VIN through a
+VIN/3 divider with a lead capacitor across its upper leg, so ffo carries an inverted copy of the
+ripple. With the right r, pg carries VIN's ripple times 1 + gds/gm and the pass device's current
+does not move. The path is DC coupled, so the cancellation that the trim sets at 1 MHz also
+holds down to DC.
+
+The trim corrects the magnitude of the cancelling path only. What is left at the trimmed code is
+the phase error of the path and the supply coupling of the amplifiers themselves, which is why
+the rejection at the trimmed code differs between corners.
+
+Trim
+----
+
+The code sets the bank in series with the feed-forward resistor. Code 0 gives the largest
+summing gain from ffo and code 15 the smallest. TRIM[3:0] is static, and a change of code moves
+the DC output by at most 1.23 mV (modes bench, fast, extracted core).
+
+Production trim
+~~~~~~~~~~~~~~~
+
+At 27 C and 1.8 V with 10 mA of load, a 1 MHz tone is applied to VIN and the rejection at
+1 MHz is measured at each of the 16 codes. The best code is programmed and then holds over supply
+and temperature. The trim bench (``benches/trim.py``) runs exactly this search in AC on the
+extracted core.
+
+Start-up trim
+~~~~~~~~~~~~~
+
+rtl/trim_search.sv moves the same search on chip. After ``start`` it steps the 16 codes, waits a
+settling count at each, sums the input and output ripple amplitudes from a synchronous detector
+outside the IP, and keeps the code whose ratio of output to input ripple is lowest. The ratio,
+not the output ripple alone, is compared, because the ripple on the shared rail can change from
+one code to the next. If the input ripple of any code stays below the threshold, it keeps the
+power-on code 8 and raises ``fallback``. doc/trim_logic.rst describes the logic, its parameters
+and its flow.
+
+The search is limited by the regulator's own output noise, about 92 nV/rtHz at 1 MHz (.noise,
+an estimate). With the production parameters (64 windows of 128 us a code, about 135 ms for the
+whole search at a 60 mV test ripple) the logic testbench keeps the chosen code within 0.5 dB of
+the model's best. In the whole-circuit transient at reduced counts, with a 10 mV test ripple,
+trim_search chose codes 8, 13 and 10 at tt, slow and fast, which are the best codes of an AC
+sweep at the same corner, and left 79.4, 65.5 and 82.1 dB of rejection at 1 MHz (whole_logic
+bench, extracted core).
+
+FF_EN
+-----
+
+With FF_EN low, the feed-forward amplifier's sense gate is switched to its fixed level, so ffo
+holds its DC value and carries no ripple. padripple then works as a plain PMOS regulator: the DC
+output is unchanged within 10.9 mV at worst over codes 0, 8 and 15, 0 to 10 mA and the input range (modes bench, extracted core), and rejection at 1 MHz falls to about 43 dB at 10 mA (trim bench at tt, extracted core), against 79 dB with the path on.
+FF_EN is for tests and for systems whose rail is quiet.
+
+Typical curves
+--------------
+
+Every curve is simulated on the extracted core at 10 mA unless the caption says otherwise, with
+the code trimmed at tt (8), and drawn by ``make plots`` (doc/plots/make_plots.py). The runs are
+the trim, loop and step benches of signoff/padripple.toml and the decks of
+sweeps/datasheet.toml, each through ``signoff sim``.
+
+.. figure:: plots/psrr_tt.png
+
+   Rejection against frequency at tt, feed-forward path on and off (trim bench).
+
+.. figure:: plots/psrr_slow.png
+
+   The same at slow, code 7 (trim bench).
+
+.. figure:: plots/psrr_fast.png
+
+   The same at fast, code 10 (trim bench).
+
+.. figure:: plots/psrr_codes.png
+
+   Rejection at 1 MHz against code in the production search at 27 C and 1.8 V, for the tt, slow
+   and fast processes (trim bench).
+
+.. figure:: plots/psrr_load_tt.png
+
+   Rejection at 1 MHz against load at tt (load_psrr deck). The lowest is 75.7 dB at 5 mA.
+
+.. figure:: plots/loop_tt.png
+
+   Loop gain and phase at 0 and 10 mA, tt (loop bench).
+
+.. figure:: plots/load_step_tt.png
+
+   VOUT for a load step of 0.1 to 10 mA and back with 1 us edges, tt (step bench). The dip is
+   2.2 mV.
+
+.. figure:: plots/line_step_tt.png
+
+   VOUT for VIN stepping from 1.62 to 1.98 V in 1 us and back, tt (line_step deck). The peak
+   deviation is 0.29 mV.
+
+.. figure:: plots/startup_tt.png
+
+   Start-up as VIN ramps from 0 to 1.8 V in 20 us into 120 Ohm, tt (startup deck). VOUT settles
+   within 1 % 6.4 us after VIN passes 1.62 V, with 2.6 mV of overshoot and 160 mA of peak
+   supply current into the output capacitor.
+
+.. figure:: plots/noise_tt.png
+
+   Output noise density with the feed-forward path on and off, tt (noise deck). This is an
+   estimate from the small-signal .noise analysis, since ngspice has no periodic noise analysis
+   and its devices are silent in a transient. The kit's poly resistors were checked to make the
+   thermal noise of 4kTR (resistor_noise deck, within 0.01 %). The density is 393, 107 and
+   92 nV/rtHz at 1 kHz, 100 kHz and 1 MHz, and 48 uV from 10 Hz to 100 kHz, the same with the
+   path off, because the path adds no noise of its own worth counting at the output. The
+   curve includes the 10 kOhm that feeds VREF in the testbench.
+
+Layout
+------
+
+.. image:: plots/ffrc_core.png
+
+The drawn core (feed-forward amplifier, summing amplifier and trim bank) measures 201.4 x
+144.6 um (29,111 um2). It is clean in Magic's and KLayout's DRC and matches its schematic in
+netgen (``signoff run signoff/ffrc_core.toml``). The input pairs and the sense divider are
+common-centroid, and R_f, R_ff and the bank share one resistor array.
+
+Model
+-----
+
+padripple_model (model/padripple_model.sv) is the regulator's small-signal response in real
+numbers, for records too long for the transistors. The model bench fits it at each corner from
+block runs of the extracted core and compares it with the transistors at 1 MHz, 10 mA and the
+trimmed code: the model lands within 0.13, 0.01 and 0.26 dB at tt, slow and fast, in Icarus and
+in Verilator alike. It is linearised at 10 mA, so it reads the load-step dip about three times
+low (0.71 against 2.23 mV at tt). doc/model_records.rst holds its rejection against frequency
+for all 16 codes and over temperature at the trimmed code (``make model-records``, model).

@@ -68,15 +68,61 @@ plan asks of it.
 
 ![The drawn core](doc/plots/ffrc_core.png)
 
-The rows of the model and of the start-up trim logic are not built yet. signoff/pending lists
-them with everything else that is still open.
+## Model and start-up trim logic
+
+padripple_model (model/padripple_model.sv) is the regulator's small-signal response in real
+numbers. The model bench fits it at each corner from block runs of the extracted core, runs it
+in Icarus and in Verilator, and compares its rejection at 1 MHz, 10 mA and the trimmed code with
+the transistors' own AC run. The figures below come from the model bench in the same CI run.
+Both simulators give the same figure to the printed digit.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Model against transistors at 1 MHz, psrr_error_db (dB) | at most 3 | 0.13 | 0.01 | 0.26 |
+| Model rejection at 1 MHz, trimmed code (dB) | | 79.2 | 57.0 | 81.8 |
+| Model improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 36.0 | | |
+| Load-step dip, model / transistors (mV) | | 0.71 / 2.23 | 0.71 / 2.11 | 0.80 / 2.69 |
+
+The model is linearised at 10 mA, so it reads the load-step dip about three times low: the step
+starts at 0.1 mA, where the pass device has far less gm (doc/failures.rst). The dip gates
+nothing. `make model-records` writes the model's long records (all 16 codes against frequency,
+and three temperatures at the trimmed code) into doc/model_records.rst.
+
+trim_search (rtl/trim_search.sv, doc/trim_logic.rst) moves the production search on chip. Its
+testbench runs around the model in Icarus and in Verilator with 26 cases and a reset test, and
+flow/run.py takes it through the OpenROAD flow on sky130hd at 32 MHz.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Failures of the logic testbench and reset test, both simulators | 0 | 0 |
+| Worst setup slack over slow and fast, 5 % derate (ns) | at least 0 | 11.85 |
+| Worst hold slack over slow and fast, 5 % derate (ns) | at least 0 | 0.227 |
+| Router violations | 0 | 0 |
+
+The whole_logic bench runs the whole regulator in ngspice with trim_search acting through
+d_cosim (Icarus) at reduced counts: 3 settling and 2 summed windows of one ripple period a code,
+a 16 MHz clock, a 10 mV test ripple, and a behavioural synchronous detector in the testbench.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Code chosen by trim_search | | 8 | 13 | 10 |
+| Best code of the 16-code AC sweep at the corner | | 8 | 13 | 10 |
+| Rejection at 1 MHz after the search, transient (dB) | at least 40 | 79.4 | 65.5 | 82.1 |
+| AC sweep's best less the rejection after the search (dB) | at most 1 | -0.37 | -0.38 | -0.56 |
+
+At slow the code differs from the production trim's 7, because this sweep runs at the corner's
+own supply and temperature (1.62 V, -20 C) and not at 27 C and 1.8 V.
+
+## Datasheet and curves
+
+[doc/datasheet.rst](doc/datasheet.rst) holds the pins, the electrical characteristics over the
+three corners (doc/characteristics.rst, written by `make characteristics` from the last
+`signoff run signoff/padripple.toml`), the trim procedure, the FF_EN mode and the typical
+curves. `make plots` (doc/plots/make_plots.py) draws the curves, every one on the extracted core,
+from the trim, loop and step benches and from the decks of sweeps/datasheet.toml, which CI does
+not run. `make layout-plot` (layout/plot.py) draws the core's GDS.
 
 ![Supply rejection at tt](doc/plots/psrr_tt.png)
-
-![Loop gain at tt](doc/plots/loop_tt.png)
-
-The plots come from `make plots` (doc/plots/make_plots.py), which runs the trim and loop benches
-at tt on the extracted core, and `make layout-plot` (layout/plot.py), which draws the core's GDS.
 
 ## Running it
 
@@ -101,8 +147,9 @@ corner crossings outside CI.
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, netgen, KLayout (and its Python module, for the layout
-plot) and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
+The project needs ngspice (with its d_cosim bridge to Icarus), xschem, Magic, netgen, KLayout
+(and its Python module, for the layout plot), Icarus Verilog, Verilator, Yosys, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
 command that judges the benches against the specification's limits (`signoff help`). Only a run
 whose last line reads SIGNOFF PASS is signed off. While signoff/pending has entries, the
 verdict is SIGNOFF OPEN, and the last sign-off line of `make test` starts with
@@ -116,7 +163,10 @@ verdict is SIGNOFF OPEN, and the last sign-off line of `make test` starts with
 | spice/ | ffrc_core and the padripple top, hand-written SPICE |
 | layout/ | the Magic script that draws ffrc_core, and its plot |
 | benches/ | ngspice decks, the trim and whole command benches and their measurement code |
+| rtl/ | trim_search, the start-up trim logic (doc/trim_logic.rst) |
+| flow/ | the OpenROAD flow script, configuration and constraints of trim_search |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the crossings configuration and its table generator, outside CI |
+| model/ | padripple_model, its testbench, the typical parameters and the records generator |
+| sweeps/ | the crossings and datasheet configurations and the crossings table generator, outside CI |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review, design failures, the crossings table and plots |
+| doc/ | datasheet, electrical characteristics and their generator, trim logic, model records, design review, design failures, the crossings table and plots |
