@@ -289,7 +289,7 @@ def run_tool(command, folder, log_name):
 
 def build_models(folder):
     """Build the testbench in Icarus and in Verilator inside folder, and return the command that runs each."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     for source in MODEL_SOURCES:
         if not source.is_file():
             raise SimulationError(f"{source}: no such file")

@@ -247,3 +247,10 @@ microsecond two microseconds after each code change, against an output ripple of
 an offset, and an offset over one window of sin reads as ripple. The detector now has two
 high-pass stages on each channel, the same on VIN and VOUT, so a linear drift reads as nothing.
 The logic then picked the AC sweep's code at every corner (8, 13 and 10).
+
+Verilator build folder given relative
+-------------------------------------
+
+The first ``make model-records`` stopped in the Verilator build ("Can't write file"), because the
+build folder was passed relative to the project while Verilator ran inside the run folder. The
+model bench passes it as an absolute path now.

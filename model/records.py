@@ -44,8 +44,8 @@ def rejection(runner, folder, params_file, code, freq):
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return "\n".join(lines + [rule])
 
 
@@ -71,6 +71,10 @@ model bench fits the model at the typical process with the extracted core, once 
 temperature below, and the model is then driven with a 10 mV sine on VIN at 10 mA. Rejection is
 read by a Fourier sum over whole periods after 20 us of settling. At 27 C and 1.8 V the model
 agrees with the transistors' 16-code search at 1 MHz (model bench, ``psrr_error_db``).
+
+Each block of the model is fitted to meet the transistors exactly at 1 MHz, so the figures away
+from 1 MHz are estimates. Below 1 MHz they read high: the trim bench finds a worst of 63.3 dB
+from 10 Hz to 1 MHz at tt on the extracted core, where the model reads 68.5 dB at 10 kHz.
 
 The records were made by ``make model-records``, which runs::
 
@@ -109,7 +113,7 @@ def plot(path, by_code, code):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower left")
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=80)
 
 
 def main(arguments=None):
@@ -129,7 +133,7 @@ def main(arguments=None):
         typical = next((run for run in runs if run[0] == 27.0), None)
         if typical is None:
             raise measure.MeasureError("no run at 27 C")
-        work = (options.runs / "records").resolve()
+        work = options.runs / "records"
         work.mkdir(parents=True, exist_ok=True)
         runner = model.build_models(work)["verilator"]
 
