@@ -164,3 +164,44 @@ where noted) with the drawn core extracted, unless a row names another run.
      - Planted as fault bias_startup_no_injector. Row 9 gives what the start bench read.
      - faults check, spec:bias_startup
      - Fixed. Caught at slow and tt with both ramps and at fast with the 1 us ramp.
+   * - 18
+     - The on-chip search against the regulator's own noise. At a 10 mV test ripple neighbouring
+       codes differ by 0.25 uV at the output, so a 10 us detector orders the codes at random, and
+       sums of thousands of samples wrap if their products are not widened.
+     - high
+     - Settling count, sample count and threshold are parameters sized from the .noise figure
+       (92 nV/rtHz at 1 MHz, tt, extracted core), with a 60 mV test ripple, 64 windows of
+       128 us a code and a comparison in full product width. The testbench adds seeded noise to
+       each window and runs the widths at production counts with all-ones words.
+     - logic bench (row trim_logic_bench)
+     - Fixed. Every noisy case lands within 0.5 dB of the model's best, and the all-ones cases
+       pass in both simulators.
+   * - 19
+     - The model had VIN only through the feed-forward path and the pass device, while ea_out
+       carries VIN through the amplifiers' own supply paths, and a 1 ns step adds phase at
+       1 MHz. model_agreement would fail at tt and fast.
+     - high
+     - Supply terms of VIN on ea_out and on pg, fitted from closed-loop runs with ripple on VIN
+       and on the load (an opened loop at vfb gave 23 dB of error, doc/failures.rst), a 0.1 ns
+       step and states updated in signal order.
+     - model bench, row model_agreement
+     - Fixed. 0.13, 0.01 and 0.26 dB at tt, slow and fast, in Icarus and Verilator alike.
+   * - 20
+     - The half-length feed-forward load fault moves model and transistors alike, so it cannot
+       show that a model figure moves through model_agreement.
+     - medium
+     - Project row model_ff_improvement (at least 15 dB at tt) and a second fault entry with the
+       same patch.
+     - fault ff_load_half_length_model
+     - Fixed. The model's improvement falls from 36.0 to 10.5 dB under the fault.
+   * - 21
+     - trim_search never drove the transistor regulator, and production counts cannot run in
+       ngspice.
+     - medium
+     - whole_logic bench: the whole regulator with trim_search in Icarus through d_cosim at
+       reduced counts and a behavioural synchronous detector in the testbench, at tt, slow and
+       fast, with rows on the rejection after the search and its loss against an AC sweep at
+       the corner.
+     - rows logic_rejection, logic_search_loss, logic_fallback
+     - Fixed. Codes 8, 13 and 10, the AC sweep's best at each corner, with 79.4, 65.5 and
+       82.1 dB after the search.
