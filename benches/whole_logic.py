@@ -263,9 +263,8 @@ def logic_figures(t, vectors, vdd, times, ac_rejection):
     done_at = measure.first_crossing(t, vectors["v(done_pin)"], vdd / 2)
     if done_at > times.window_start_s:
         raise measure.MeasureError(f"done rises at {done_at * 1e6:.3g} us, inside the fit window")
-    end = -1
-    code = read_code([vectors[f"v(TRIM{bit})"][end] for bit in (3, 2, 1, 0)], vdd)
-    fallback = vectors["v(fallback_pin)"][end] > vdd / 2
+    code = read_code([vectors[f"v(TRIM{bit})"][-1] for bit in (3, 2, 1, 0)], vdd)
+    fallback = vectors["v(fallback_pin)"][-1] > vdd / 2
 
     ripple_in, _, _ = measure.fourier(t, vectors["v(VIN)"], RIPPLE_HZ, times.window_start_s, PERIODS)
     ripple_out, _, _ = measure.fourier(t, vout, RIPPLE_HZ, times.window_start_s, PERIODS)

@@ -254,3 +254,11 @@ Verilator build folder given relative
 The first ``make model-records`` stopped in the Verilator build ("Can't write file"), because the
 build folder was passed relative to the project while Verilator ran inside the run folder. The
 model bench passes it as an absolute path now.
+
+Strobe counted twice in Verilator
+---------------------------------
+
+In the first logic testbench, Verilator took a sample_valid strobe driven just after a rising
+clock edge on that same edge, so trim_search summed one window twice and the two simulators
+disagreed (logic bench). The testbench now drives every input on the falling edge, and both
+simulators give the same output.

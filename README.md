@@ -73,7 +73,8 @@ plan asks of it.
 padripple_model (model/padripple_model.sv) is the regulator's small-signal response in real
 numbers. The model bench fits it at each corner from block runs of the extracted core, runs it
 in Icarus and in Verilator, and compares its rejection at 1 MHz, 10 mA and the trimmed code with
-the transistors' own AC run. The figures below come from the model bench in the same CI run.
+the transistors' own AC run on the extracted core. The figures below come from the model bench
+in the same CI run (`signoff run signoff/padripple.toml`).
 Both simulators give the same figure to the printed digit.
 
 | Figure | Limit | tt | slow | fast |
@@ -90,7 +91,8 @@ and three temperatures at the trimmed code) into doc/model_records.rst.
 
 trim_search (rtl/trim_search.sv, doc/trim_logic.rst) moves the production search on chip. Its
 testbench runs around the model in Icarus and in Verilator with 26 cases and a reset test, and
-flow/run.py takes it through the OpenROAD flow on sky130hd at 32 MHz.
+flow/run.py takes it through the OpenROAD flow on sky130hd at 32 MHz. The figures come from the
+logic and flow benches in the same CI run, on the RTL and on the routed netlist.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -99,9 +101,10 @@ flow/run.py takes it through the OpenROAD flow on sky130hd at 32 MHz.
 | Worst hold slack over slow and fast, 5 % derate (ns) | at least 0 | 0.227 |
 | Router violations | 0 | 0 |
 
-The whole_logic bench runs the whole regulator in ngspice with trim_search acting through
-d_cosim (Icarus) at reduced counts: 3 settling and 2 summed windows of one ripple period a code,
-a 16 MHz clock, a 10 mV test ripple, and a behavioural synchronous detector in the testbench.
+The whole_logic bench runs the whole regulator, with ffrc_core extracted, in ngspice with
+trim_search acting through d_cosim (Icarus) at reduced counts: 3 settling and 2 summed windows
+of one ripple period a code, a 16 MHz clock, a 10 mV test ripple, and a behavioural synchronous
+detector in the testbench. The figures come from the same CI run.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
