@@ -3,7 +3,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := bias error_amp feedforward_amp summing_amp trim_bank pass_stage
+CELLS := bias error_amp soft_start feedforward_amp summing_amp trim_bank pass_stage
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists $(CELLS) test unit signoff whole plots characteristics clean layout layout-plot model-params model-records

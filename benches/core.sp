@@ -13,6 +13,7 @@ rtrim1 VSS TRIM1 1k
 rtrim2 VSS TRIM2 1k
 rtrim3 supply TRIM3 1k
 rffen supply FF_EN 1k
+ren supply enable 1k
 
 * bias sinks of 1 uA, each with 20 MOhm across it for the sink's output resistance
 iff ib_ff VSS dc 1u
@@ -22,7 +23,7 @@ rsa ib_sa VSS 20meg
 
 * ea_out driven directly; sum and inm joined as in the regulator
 vea ea_out VSS dc 0.5 ac 1
-xdut VIN VSS VREF ea_out pg sum sum FF_EN TRIM0 TRIM1 TRIM2 TRIM3 ib_ff ib_sa ffrc_core
+xdut VIN VSS VREF ea_out pg sum sum FF_EN TRIM0 TRIM1 TRIM2 TRIM3 ib_ff ib_sa enable ffrc_core
 
 * pass gate stand-in: a kit MIM of 3.56 pF for its gate capacitance and 10 kOhm for its
 * resistive part, returned to pg's own level so that it draws no DC current

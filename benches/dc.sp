@@ -14,6 +14,7 @@ rtrim1 VSS TRIM1 1k
 rtrim2 VSS TRIM2 1k
 rtrim3 supply TRIM3 1k
 rffen supply FF_EN 1k
+ren supply EN 1k
 
 * output
 cout VOUT esr 1u
@@ -25,7 +26,7 @@ iload VOUT VSS 0
 xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 * unit resistor replica for the current in R_f
 vunit unit VSS 0.01

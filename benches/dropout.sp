@@ -13,13 +13,14 @@ rtrim1 VSS TRIM1 1k
 rtrim2 VSS TRIM2 1k
 rtrim3 supply TRIM3 1k
 rffen supply FF_EN 1k
+ren supply EN 1k
 
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS 10m
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 * the bias core has a zero-current state, so the operating point is steered off it
 .nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9

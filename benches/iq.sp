@@ -14,12 +14,13 @@ rtrim1 VSS TRIM1 1k
 rtrim2 VSS TRIM2 1k
 rtrim3 logic TRIM3 1k
 rffen logic FF_EN 1k
+ren logic EN 1k
 
 cout VOUT esr 1u
 resr esr VSS 50m
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 .control
 set noaskquit

@@ -17,6 +17,7 @@ rup_trim2 supply TRIM2 1e12
 rdown_trim2 TRIM2 VSS 1k
 rup_trim3 supply TRIM3 1k
 rdown_trim3 TRIM3 VSS 1e12
+ren supply EN 1k
 rup_ff_en supply FF_EN 1k
 rdown_ff_en FF_EN VSS 1e12
 
@@ -29,7 +30,7 @@ iload VOUT VSS 0
 xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 * the bias core has a zero-current state, so the operating point is steered off it
 .nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9

@@ -21,6 +21,7 @@ rup_trim2 supply TRIM2 {bit2 > 0.5 ? 1k : 1e12}
 rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
 rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
 rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
+ren supply EN 1k
 rup_ff_en supply FF_EN 1k
 rdown_ff_en FF_EN VSS 1e12
 
@@ -29,7 +30,7 @@ resr esr VSS 50m
 iload VOUT VSS 10m
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 * the bias core has a zero-current state, so the operating point is steered off it
 .nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9

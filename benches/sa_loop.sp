@@ -22,13 +22,14 @@ rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
 rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
 rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
 rffen supply FF_EN 1k
+ren supply EN 1k
 
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS {iload}
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum inm padripple_open
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum inm padripple_open
 
 * outer loop closed at DC and open in the sweep, so ea_out holds still
 lopen vfb vfb_ea 1e6

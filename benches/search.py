@@ -136,13 +136,14 @@ cref VREF VSS 2p
 
 * logic pins
 {pin_resistors(code, ff_on) if pins is None else pins}
+ren supply EN 1k
 
 * output
 cout VOUT esr 1u
 resr esr VSS 50m
 {load}
 
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 {steering}{extra}
 .control
 set num_threads=1

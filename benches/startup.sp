@@ -22,6 +22,7 @@ rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
 rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
 rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
 rffen supply FF_EN 1k
+ren supply EN 1k
 
 * 120 Ohm draws 10 mA at 1.2 V. A current sink would pull VOUT below ground while the pass
 * device is still off.
@@ -30,7 +31,7 @@ resr esr VSS 50m
 rload VOUT VSS 120
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 .control
 set noaskquit

@@ -22,13 +22,14 @@ rdown_trim2 TRIM2 VSS {bit2 > 0.5 ? 1e12 : 1k}
 rup_trim3 supply TRIM3 {bit3 > 0.5 ? 1k : 1e12}
 rdown_trim3 TRIM3 VSS {bit3 > 0.5 ? 1e12 : 1k}
 rffen supply FF_EN 1k
+ren supply EN 1k
 
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS pwl(0 0.1m 20u 0.1m 21u 10m 120u 10m 121u 0.1m)
 
 .include ../spice/padripple.spice
-xdut VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
+xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 * the bias core has a zero-current state, so the operating point is steered off it
 .nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9

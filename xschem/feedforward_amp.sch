@@ -57,7 +57,7 @@ C {lab_pin.sym} 600 -370 0 1 {name=l33 lab=nt[6:0],tap}
 C {lab_pin.sym} 580 -400 0 0 {name=l34 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -250 0 0 {name=RB[3:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -280 0 1 {name=l35 lab=tap,nb[2:0]}
-C {lab_pin.sym} 600 -220 0 1 {name=l36 lab=nb[2:0],VSS}
+C {lab_pin.sym} 600 -220 0 1 {name=l36 lab=nb[2:0],nbs}
 C {lab_pin.sym} 580 -250 0 0 {name=l37 lab=VSS}
 T {8 + 4 narrow units, about 3 uA: the 0.35 um strips carry a sixteenth of the 1.41 um units' substrate capacitance for the same resistance, so the distributed RC stays off the 1 MHz path} 620 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=CT W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -113,3 +113,10 @@ C {ipin.sym} -300 -440 0 0 {name=p3 lab=VREF}
 C {ipin.sym} -300 -410 0 0 {name=p4 lab=FF_EN}
 C {iopin.sym} -300 -380 0 0 {name=p5 lab=ib}
 C {opin.sym} -300 -350 0 0 {name=p6 lab=ffo}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MSD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -180 0 1 {name=l500 lab=nbs}
+C {lab_pin.sym} 680 -150 0 0 {name=l501 lab=enable}
+C {lab_pin.sym} 720 -120 0 1 {name=l502 lab=VSS}
+C {lab_pin.sym} 720 -150 0 1 {name=l503 lab=VSS}
+T {1/0.15 at the divider's foot: opens it in shutdown; about 0.5 kOhm against 200 kOhm} 740 -170 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -320 0 0 {name=p504 lab=enable}

@@ -64,7 +64,7 @@ T {8/0.5 units: pg reaches VIN - 0.25 V with 40 uA} 620 -320 0 0 0.2 0.2 {}
 T {feedback network} 960 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -400 0 0 {name=RF[111:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -430 0 1 {name=l41 lab=pg,nrf[110:0]}
-C {lab_pin.sym} 1000 -370 0 1 {name=l42 lab=nrf[110:0],sum}
+C {lab_pin.sym} 1000 -370 0 1 {name=l42 lab=nrf[110:0],rfs}
 C {lab_pin.sym} 980 -400 0 0 {name=l43 lab=VSS}
 T {R_f, 56 bank units: r = 1.87 at code 8} 1020 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -250 0 0 {name=RFF[45:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -91,3 +91,10 @@ C {iopin.sym} -300 -380 0 0 {name=p5 lab=sum}
 C {opin.sym} -300 -350 0 0 {name=p6 lab=pg}
 C {iopin.sym} -300 -320 0 0 {name=p7 lab=rb}
 C {iopin.sym} -300 -290 0 0 {name=p8 lab=ib}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MSF L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -180 0 1 {name=l505 lab=rfs}
+C {lab_pin.sym} 1180 -150 0 0 {name=l506 lab=enable}
+C {lab_pin.sym} 1220 -120 0 1 {name=l507 lab=sum}
+C {lab_pin.sym} 1220 -150 0 1 {name=l508 lab=VSS}
+T {2/0.15 at R_f's summing end, where the node sits below 0.7 V: opens the network from pg in shutdown; about 1 kOhm against 224 kOhm} 1240 -170 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -260 0 0 {name=p509 lab=enable}
