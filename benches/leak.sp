@@ -5,7 +5,8 @@ rsupply supply VIN 0.1
 vss VSS 0 0
 vpg pg 0 {vdd - 0.25}
 vout VOUT 0 1.2
-xpass VIN VSS pg VOUT vfb pass_stage
+* pull-up released, discharge off, as while regulating
+xpass VIN VSS pg VOUT vfb VIN VSS pass_stage
 
 .control
 op

@@ -1,4 +1,4 @@
-* padripple start-up, VIN ramps from 0 to the supply in 20 us into a 120 Ohm load, trimmed code
+* padripple start-up, VIN ramps from 0 to the supply in 20 us into a 120 Ohm load, through the soft start, trimmed code
 
 vsupply supply 0 pwl(0 0 20u {vdd})
 rsupply supply VIN 0.1
@@ -37,7 +37,7 @@ xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 set noaskquit
 set num_threads=1
 save supply VIN VOUT
-tran 10n 80u 0 20n uic
+tran 10n 200u 0 20n uic
 wrdata startup.txt v(supply) v(VIN) v(VOUT)
 .endc
 

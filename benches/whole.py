@@ -22,7 +22,7 @@ from benches.search import (  # noqa: E402
 
 RAMP_S = 20e-6
 RIPPLE_V = 10e-3
-STOP_S = 80e-6
+STOP_S = 150e-6
 PERIODS = 10
 WINDOW_START_S = STOP_S - PERIODS / RIPPLE_HZ
 VIN_READY_V = 1.62
@@ -59,8 +59,9 @@ def transient_deck(corner, code, ff_on):
             f"vripple ripple 0 sin(0 {RIPPLE_V:g} {RIPPLE_HZ:g})",
         ]
     )
-    # The load ramps with VIN, so it cannot pull VOUT below ground before the pass device conducts
-    load = f"iload VOUT VSS pwl(0 0 {RAMP_S:g} {LOAD_A:g})"
+    # A resistor draws LOAD_A at 1.2 V and cannot pull VOUT below ground while the soft start
+    # holds the pass device off
+    load = f"rload VOUT VSS {1.2 / LOAD_A:g}"
     extra = f"\n* calibration divider\n{divider_lines()}\n\n{OPTIONS}\n"
     control = f"{TRAN}\nwrdata {OUTPUT} {' '.join(PROBES)}"
     return bench_deck(

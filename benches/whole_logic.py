@@ -31,7 +31,7 @@ PERIOD_S = 1.0 / RIPPLE_HZ
 RAMP_S = 20e-6
 RIPPLE_V = 10e-3
 RESET_S = (0.5e-6, 2e-6)
-START_S = 32e-6
+START_S = 130e-6
 CLOCK_HZ = 16e6
 SETTLE_SAMPLES = 3
 SUM_SAMPLES = 2
@@ -222,7 +222,7 @@ def transient_deck(corner, vvp, times):
             f"vripple ripple 0 sin(0 {RIPPLE_V:g} {RIPPLE_HZ:g})",
         ]
     )
-    load = f"iload VOUT VSS pwl(0 0 {RAMP_S:g} {LOAD_A:g})"
+    load = f"rload VOUT VSS {1.2 / LOAD_A:g}"
     detector, vin_nodes, vout_nodes = detector_lines()
     logic, pins = logic_lines(vin_nodes, vout_nodes, vvp.name)
     extra = "\n".join(["", *detector, "", *logic, "", OPTIONS, ""])

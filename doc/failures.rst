@@ -262,3 +262,70 @@ In the first logic testbench, Verilator took a sample_valid strobe driven just a
 clock edge on that same edge, so trim_search summed one window twice and the two simulators
 disagreed (logic bench). The testbench now drives every input on the falling edge, and both
 simulators give the same output.
+
+Soft start below the error amplifier's input range
+--------------------------------------------------
+
+The first soft start put the ramp on a third input beside the error amplifier's VREF input, as
+planned, and drew 152 to 170 mA of inrush at tt (plain ngspice deck of the whole regulator, VIN
+ramped in 20 us, 120 Ohm load, schematic). With VOUT at 0 the feedback input sits at 0 V, the
+pair's tail at one lvt Vsg, about 0.45 V, and the mirror diode at 0.69 V, so the vfb device is in
+triode with 4 to 15 mV across it. In that state the amplifier's offset falls with vfb almost as
+fast as vfb rises (a DC sweep of the amplifier alone read 0.19 V of offset at vfb = 0 and -0.1 V
+at 0.3 V), so VOUT ran at 10 to 20 times the ramp's rate until vfb passed about 0.3 V. A size
+of the ramp input only moved where the jump started. A level shift now sits between the mirror
+gate and d1: an lvt nfet diode, fed with 2 uA that a matched sink takes out again, puts d1 an
+nfet Vgs less an lvt Vgs above VSS, 0.15 to 0.2 V at every corner, and the pair keeps 0.1 to
+0.5 V of drain headroom with its gates at 0 V. A longer mirror (16/8) was tried for its smaller
+offset and cost 13 degrees of loop margin at tt (loop bench, schematic), so the mirror stays 8/4.
+
+Error amplifier output ceiling at release
+-----------------------------------------
+
+With the level shift in, tt and slow started cleanly but fast still drew 68 mA just after run
+rose (same deck, fast). With vfb near 0 the amplifier's output cannot rise above its tail, 0.32 V
+at fast, while pg near VIN needs ea_out near 0.65 V, so the pass device conducted as soon as pg
+was released. A start clamp now watches vfb against the ramp with a std-Vt pair, which works
+with its gates at 0 V, and sinks up to 5 uA from the summing node when vfb runs ahead, which
+lifts pg through R_f. Its tail is cut once the ramp is past about 0.6 V, where the amplifier can
+hold the pass device by itself.
+
+Ramp clamp too close to VREF at the fast corner
+-----------------------------------------------
+
+With a 1/1 lvt clamp the ramp stopped 0.22 V above VREF at fast, where the ramp input still took
+about 1 % of its side's current, and VOUT settled 27 mV low (same deck, fast). The clamp is now a
+0.42/4 lvt device, which holds the ramp 0.49 V above VREF at fast and 0.82 V at slow, still
+0.2 V below VIN for the ramp's current source.
+
+Start clamp cut in one step
+---------------------------
+
+Cutting the start clamp's tail and pulling it to VSS at once drew 85 to 131 mA spikes in the
+middle of the ramp (same deck, all corners). The tail carries the pair's wells, and their
+capacitance to the gates moved 10 mV onto vfb and sum. The pair is now in weak inversion with
+small gates and its ramp device a quarter of the other, so it is off by a factor of about 70
+where the amplifier holds vfb, done rises over about 1 us, and the tail is only cut, not pulled
+down. The last step at done adds about 5 mA for under a microsecond at fast.
+
+Model bin of a long narrow pmos
+-------------------------------
+
+A 0.42/20 pfet as the done pull-up stopped the slow-corner transient with "Pclm is not positive"
+in the kit's bin for that size. It is now 0.42/6, in a bin already used in the bias block, with a
+larger gate capacitor for the same edge.
+
+Discharge too slow when slow
+----------------------------
+
+The first discharge resistor, 5.73/15, took VOUT below 0.1 V in 3.98 ms at slow (shutdown bench,
+schematic), close to the 5 ms row. It is now 5.73/10, 3.3 ms at slow.
+
+End-of-ramp detector against a narrow mirror
+--------------------------------------------
+
+The first done detector compared the clamp's 125 nA with a 0.5/4 copy of the soft start's mirror,
+meant to give 60 nA. The narrow copy gave 140 nA, so done never rose and the start clamp's tail
+stayed on (plain ngspice operating point, tt). The detector now compares a 0.42/4 nfet on the
+ramp itself with that 140 nA, which also gives done at 0.5 to 0.7 V of ramp rather than at the
+clamp, some 60 us earlier when slow.

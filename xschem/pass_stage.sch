@@ -44,7 +44,7 @@ C {lab_pin.sym} -20 450 0 0 {name=l516 lab=run}
 C {lab_pin.sym} 20 480 0 1 {name=l517 lab=pg}
 C {lab_pin.sym} 20 450 0 1 {name=l518 lab=VIN}
 T {4/0.15 pull-up: about 1 kOhm when slow and cold, so pg stays within 0.1 V of VIN against the summing amplifier's 40 uA before run} 40 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 300 450 0 0 {name=RD L=15 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 450 0 0 {name=RD L=10 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 420 0 1 {name=l519 lab=VOUT}
 C {lab_pin.sym} 300 480 0 1 {name=l520 lab=dis}
 C {lab_pin.sym} 280 450 0 0 {name=l521 lab=VSS}
@@ -53,6 +53,6 @@ C {lab_pin.sym} 320 570 0 1 {name=l522 lab=dis}
 C {lab_pin.sym} 280 600 0 0 {name=l523 lab=shutdown}
 C {lab_pin.sym} 320 630 0 1 {name=l524 lab=VSS}
 C {lab_pin.sym} 320 600 0 1 {name=l525 lab=VSS}
-T {discharge: 5.73/15, about 0.9 kOhm, and a 2/0.15 switch; VOUT falls below 0.1 V in about 2.5 ms} 340 430 0 0 0.2 0.2 {}
+T {discharge: 5.73/10, about 1 kOhm, and a 2/0.15 switch; VOUT falls below 0.1 V in 2.5 to 3 ms} 340 430 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -150 0 0 {name=p526 lab=run}
 C {ipin.sym} -400 -120 0 0 {name=p527 lab=shutdown}

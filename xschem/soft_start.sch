@@ -66,7 +66,7 @@ T {three 40x40, about 9.6 pF: 0.6 V in about 46 us, so 1 uF charges at about 26 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 100 0 0 {name=MCL L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l538 lab=ramp}
 C {lab_pin.sym} 580 100 0 0 {name=l539 lab=VREF}
-C {lab_pin.sym} 620 130 0 1 {name=l540 lab=cl}
+C {lab_pin.sym} 620 130 0 1 {name=l540 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l541 lab=ramp}
 T {clamp: 0.42/4 lvt holds ramp 0.45 to 0.8 V above VREF, where the ramp input is off, and below VIN less the 0.2 V that MC needs when slow} 640 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MRS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -93,23 +93,18 @@ C {iopin.sym} -300 -410 0 0 {name=p557 lab=ib}
 C {ipin.sym} -300 -380 0 0 {name=p558 lab=enable}
 C {ipin.sym} -300 -350 0 0 {name=p559 lab=run}
 C {opin.sym} -300 -320 0 0 {name=p560 lab=ramp}
-T {end of ramp} 900 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MCD L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 70 0 1 {name=l500 lab=cl}
-C {lab_pin.sym} 880 100 0 0 {name=l501 lab=cl}
+T {ramp past VREF} 900 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MCD L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l500 lab=dn}
+C {lab_pin.sym} 880 100 0 0 {name=l501 lab=ramp}
 C {lab_pin.sym} 920 130 0 1 {name=l502 lab=VSS}
 C {lab_pin.sym} 920 100 0 1 {name=l503 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MCM L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 70 0 1 {name=l504 lab=dn}
-C {lab_pin.sym} 1080 100 0 0 {name=l505 lab=cl}
-C {lab_pin.sym} 1120 130 0 1 {name=l506 lab=VSS}
-C {lab_pin.sym} 1120 100 0 1 {name=l507 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -50 0 0 {name=MDP L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -80 0 1 {name=l508 lab=VIN}
 C {lab_pin.sym} 1080 -50 0 0 {name=l509 lab=d1}
 C {lab_pin.sym} 1120 -20 0 1 {name=l510 lab=dn}
 C {lab_pin.sym} 1120 -50 0 1 {name=l511 lab=VIN}
-T {MCM 3:1 turns the clamp's 125 nA into about 370 nA against 140 nA from 0.5/4 on d1, so dn falls once the ramp has reached its clamp} 1140 -70 0 0 0.2 0.2 {}
+T {0.42/4 on the ramp against 140 nA from 0.5/4 on d1: dn falls once the ramp is 0.5 to 0.7 V, where vfb is high enough for the error amplifier to hold the pass device alone} 1140 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -50 0 0 {name=MDI L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -80 0 1 {name=l512 lab=VIN}
 C {lab_pin.sym} 1280 -50 0 0 {name=l513 lab=dn}
@@ -122,45 +117,40 @@ C {lab_pin.sym} 1320 130 0 1 {name=l518 lab=VSS}
 C {lab_pin.sym} 1320 100 0 1 {name=l519 lab=VSS}
 T {start clamp} -20 600 0 0 0.3 0.3 {}
 T {Below vfb of about 0.35 V the error amplifier's output cannot rise far enough to hold the pass device off, so while the ramp runs this std-Vt pair, which works with its gates at 0 V, sinks current from the summing node whenever vfb runs ahead of the ramp, and pg rises by R_f times that current.} -20 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MOT[3:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MOT L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l520 lab=VIN}
 C {lab_pin.sym} -20 800 0 0 {name=l521 lab=d1}
 C {lab_pin.sym} 20 830 0 1 {name=l522 lab=ots}
 C {lab_pin.sym} 20 800 0 1 {name=l523 lab=VIN}
-T {four 2/2 units on d1, about 2 uA} 40 780 0 0 0.2 0.2 {}
+T {one 2/2 unit on d1, about 0.5 uA, so the pair works in weak inversion} 40 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 950 0 0 {name=MOS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 920 0 1 {name=l524 lab=ots}
 C {lab_pin.sym} -20 950 0 0 {name=l525 lab=done}
 C {lab_pin.sym} 20 980 0 1 {name=l526 lab=ovt}
 C {lab_pin.sym} 20 950 0 1 {name=l527 lab=VIN}
-C {sky130_fd_pr/nfet_01v8.sym} 300 950 0 0 {name=MOG L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 920 0 1 {name=l528 lab=ovt}
-C {lab_pin.sym} 280 950 0 0 {name=l529 lab=cl}
-C {lab_pin.sym} 320 980 0 1 {name=l530 lab=VSS}
-C {lab_pin.sym} 320 950 0 1 {name=l531 lab=VSS}
-T {after the ramp MOS cuts the tail and MOG, 0.42/4 on the clamp's diode, pulls it to VSS with about 25 nA, slowly enough that the charge it moves does not kick sum; the pair is then off with its wells at VSS and vfb sees no VIN through them} 340 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MOA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {once done MOS cuts the tail, and the pair drains it only until they turn off, about 0.2 V, then leaves it near vfb plus a threshold: a tail pulled to VSS in one step moved enough charge through the wells to kick vfb by 4 mV} 340 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MOA L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l532 lab=ovt}
 C {lab_pin.sym} -20 1100 0 0 {name=l533 lab=vfb}
 C {lab_pin.sym} 20 1130 0 1 {name=l534 lab=VSS}
 C {lab_pin.sym} 20 1100 0 1 {name=l535 lab=ovt}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MOB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MOB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l536 lab=ovt}
 C {lab_pin.sym} 280 1100 0 0 {name=l537 lab=ramp}
 C {lab_pin.sym} 320 1130 0 1 {name=l538 lab=od}
 C {lab_pin.sym} 320 1100 0 1 {name=l539 lab=ovt}
-T {MOB half the width of MOA: the clamp acts only once vfb is above the ramp, clear of where the error amplifier holds it} 340 1080 0 0 0.2 0.2 {}
+T {4/0.5 and 1/0.5 in weak inversion: with MOB a quarter of MOA the clamp starts only once vfb is about 50 mV above the ramp, and it is off by a factor of 70 where the error amplifier holds vfb, 0.1 V below the ramp, so cutting it at done moves nothing} 340 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=MOD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1220 0 1 {name=l540 lab=od}
 C {lab_pin.sym} 280 1250 0 0 {name=l541 lab=od}
 C {lab_pin.sym} 320 1280 0 1 {name=l542 lab=VSS}
 C {lab_pin.sym} 320 1250 0 1 {name=l543 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MOK[3:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MOK[9:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1220 0 1 {name=l544 lab=sum}
 C {lab_pin.sym} 580 1250 0 0 {name=l545 lab=od}
 C {lab_pin.sym} 620 1280 0 1 {name=l546 lab=VSS}
 C {lab_pin.sym} 620 1250 0 1 {name=l547 lab=VSS}
-T {1:4, up to 8 uA from the summing node, about 1.8 V of pg through R_f} 640 1230 0 0 0.2 0.2 {}
+T {1:10, up to 5 uA from the summing node, about 1.1 V of pg through R_f} 640 1230 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -290 0 0 {name=p548 lab=vfb}
 C {iopin.sym} -300 -260 0 0 {name=p549 lab=sum}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MDC L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

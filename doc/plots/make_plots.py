@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from benches.measure import best_code, read_wrdata  # noqa: E402
+from benches.datasheet import SUPPLY_OHM  # noqa: E402
 from benches.search import read_search  # noqa: E402
 
 CONFIG = "signoff/padripple.toml"
@@ -181,14 +182,19 @@ def line_step_plot(spec, rows, code):
 def startup_plot(spec, rows, code):
     path = folder(spec, "startup", where_of(rows, "startup_time")) / "startup.txt"
     t, vectors = read_wrdata(path, ["v(supply)", "v(VIN)", "v(VOUT)"])
-    figure, axes = new_figure()
-    axes.plot(t * 1e6, vectors["v(VIN)"], color="gray", linewidth=0.8, label="VIN")
-    axes.plot(t * 1e6, vectors["v(VOUT)"], label="VOUT")
-    axes.set_xlabel("time (us)", fontsize=8)
-    axes.set_ylabel("voltage (V)", fontsize=8)
-    axes.legend(fontsize=8)
-    title = f"Start-up, VIN 0 to 1.8 V in 20 us, 120 Ohm (10 mA), tt, code {code}, {NETLIST}"
-    finish(figure, axes, title, "startup_tt.png")
+    figure, (voltage, current) = new_figure(rows=2)
+    voltage.plot(t * 1e6, vectors["v(VIN)"], color="gray", linewidth=0.8, label="VIN")
+    voltage.plot(t * 1e6, vectors["v(VOUT)"], label="VOUT")
+    voltage.set_ylabel("voltage (V)", fontsize=8)
+    voltage.legend(fontsize=8)
+
+    # supply current through the bench's 0.1 Ohm source resistance
+    inrush = (vectors["v(supply)"] - vectors["v(VIN)"]) / SUPPLY_OHM
+    current.plot(t * 1e6, inrush * 1e3, color="tab:red", linewidth=0.8)
+    current.set_ylabel("VIN current (mA)", fontsize=8)
+    current.set_xlabel("time (us)", fontsize=8)
+    title = f"Start-up, VIN 0 to 1.8 V in 20 us, 120 Ohm (10 mA), soft start, tt, code {code}, {NETLIST}"
+    finish(figure, (voltage, current), title, "startup_tt.png")
 
 
 def noise_plot(spec, rows, code):
