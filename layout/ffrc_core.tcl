@@ -98,6 +98,31 @@ proc diode_strip {name strip} {
     vwire metal1 $xs [expr {[device_at $name y] + [device_at $name w] / 2.0 - 0.1}] [expr {[pad_y $name 1] + 0.115}] 0.23
 }
 
+# a short-channel gate pad is under the metal1 minimum area, so it is grown outward
+proc grow_pad {name side} {
+    set y [pad_y $name $side]
+    rect metal1 [expr {[device_at $name x] - 0.145}] [expr {$y - $side * 0.115}] [expr {[device_at $name x] + 0.145}] [expr {$y + $side * 0.2}]
+}
+
+# single-finger nfet with both strips brought out on metal1 past its ring, placed by the left
+# stub end; returns the right stub end and the device's centre height
+proc stub_switch {name left bottom w} {
+    device $name sky130_fd_pr__nfet_01v8 [expr {$left + 0.45}] $bottom w $w l 0.15 nf 1
+    foreach side {-1 1} { grow_pad $name $side }
+    set y [device_at $name y]
+    hwire metal1 $y $left [strip_x $name 0] 0.23
+    hwire metal1 $y [strip_x $name 1] [expr {[device_at $name x2] + 0.45}] 0.23
+    return [list [expr {[device_at $name x2] + 0.45}] $y]
+}
+
+# gate taken up from the top pad to a via1
+proc gate_via {name} {
+    set y [expr {[pad_y $name 1] + 0.6}]
+    vwire metal1 [device_at $name x] [pad_y $name 1] $y 0.23
+    via1 [device_at $name x] $y
+    return [list [device_at $name x] $y]
+}
+
 # metal2 bus over strips, with vias
 proc bus {name y strips {x1 ""} {x2 ""}} {
     set xs {}
@@ -346,17 +371,21 @@ for {set i 1} {$i <= $count(rb)} {incr i} { lappend units [list 0 [expr {$half +
 set rb_points [chain divider $units top]
 dummies divider
 
-# feedback array: R_f, R_ff and the bank segments in one chain from pg to ffo
+# feedback array: R_f, R_ff and the bank segments in one serpentine from pg to ffo, drawn as
+# two chains because the shutdown switch MSF sits between R_f and the summing node
 set bank_total [tcl::mathop::+ {*}$count(bank)]
 set total [expr {$count(rf) + $count(rff) + $bank_total}]
 set rows [expr {($total + $row_units - 1) / $row_units}]
 set x [res_array feedback sky130_fd_pr__res_high_po_1p41 $unit_length $rows [expr {$row_units + 2}] [expr {$x + 3.0}] $bottom]
-set feedback_points [chain feedback [serpentine 0 [expr {$total - 1}] 1] bottom]
+set rf_points [chain feedback [serpentine 0 [expr {$count(rf) - 1}] 1] bottom]
+set entry [expr {$count(rf) % $row_units % 2 ? "top" : "bottom"}]
+set rff_points [chain feedback [serpentine $count(rf) [expr {$total - 1}] 1] $entry]
+set feedback_points [concat $rf_points [lrange $rff_points 1 end]]
 dummies feedback
 
 # feedback taps, counted in units from the pg end
 set k $count(rf)
-set feedback_taps [list pg 0 sum $k]
+set feedback_taps [list pg 0]
 incr k $count(rff)
 lappend feedback_taps rb $k
 foreach units [lreverse $count(bank)] net {n2 n1 n0 ffo} {
@@ -364,9 +393,45 @@ foreach units [lreverse $count(bank)] net {n2 n1 n0 ffo} {
     lappend feedback_taps $net $k
 }
 
+# divider foot switch MSD, 1/0.15 for about 0.5 kOhm against the 200 kOhm lower leg. It sits in
+# the gap left of the divider's top end, because the summing amplifier's mirror drops leave no
+# landing on the VSS track for a rise from over the divider.
+lassign [lindex $rb_points end] foot_x foot_y
+set msd_vss [expr {([array_at long right] + $arrays_left) / 2.0 - 1.24}]
+lassign [stub_switch msd $msd_vss [expr {$foot_y - 0.3}] 1] msd_nbs msd_y
+via1 $foot_x $foot_y
+vwire metal2 $foot_x $foot_y $msd_y
+hwire metal2 $msd_y $msd_nbs $foot_x
+via1 $msd_nbs $msd_y
+lassign [gate_via msd] msd_gate_x msd_gate_y
+set switch_rises [list [list VSS $msd_vss $msd_y 1] [list enable $msd_gate_x $msd_gate_y 2]]
+
+# summing node switch MSF, 2/0.15 for about 1 kOhm against R_f's 224 kOhm, just above the feedback
+# array. R_f's end (rfs) comes up on metal3 and the summing node on metal2, both clear of the n1
+# rise over R_ff's first unit. The gate's rise is moved right so that n1 stands between enable
+# and the summing node's rise.
+lassign [lindex $rf_points end] rfs_x head_y
+set sum_head [lindex $rff_points 0 0]
+set sum_x [expr {$sum_head - 1.3}]
+set msf_y [lindex [stub_switch msf [expr {$rfs_x - 2.48}] [expr {[array_at feedback top] + 1.5}] 2] 1]
+via1 $rfs_x $head_y
+via2 $rfs_x $head_y
+vwire metal3 $rfs_x $head_y $msf_y 0.4
+via2 $rfs_x $msf_y
+via1 $rfs_x $msf_y
+via1 $sum_head $head_y
+hwire metal2 $head_y $sum_x $sum_head
+vwire metal2 $sum_x $head_y $msf_y
+hwire metal1 $msf_y $sum_x [expr {$rfs_x - 2.48}] 0.23
+via1 $sum_x $msf_y
+lassign [gate_via msf] msf_gate_x msf_gate_y
+set msf_enable_x [expr {$msf_gate_x + 3.0}]
+hwire metal2 $msf_gate_y $msf_gate_x $msf_enable_x
+lappend switch_rises [list sum $sum_x $msf_y 2] [list enable $msf_enable_x $msf_gate_y 2]
+
 # feed-forward loads over the divider and the feedback array, interdigitated in pairs, and the
 # degeneration unit. The loads are shifted until their rises clear the ones coming up from below.
-set below {}
+set below [lmap rise $switch_rises { lindex $rise 1 }]
 foreach point [list [lindex $rt_points 0] [lindex $rt_points end] [lindex $rb_points 0] [lindex $rb_points end]] {
     lappend below [lindex $point 0]
 }
@@ -411,9 +476,9 @@ foreach name {ct cf_sa} {
 set band_top [tcl::mathfunc::max [array_at long top] [array_at loads top] [cap_at ct top] [cap_at cf_sa top]]
 
 # ---------------------------------------------------------------- channel
-# one metal2 track a net; VIN at the bottom, VSS at the top next to the amplifiers
-set nets {VIN VREF lev tap s1 s2 ffr ffo n0 n1 n2 rb sum pg d3 d2 d1 tail ib_ff ib_sa inm sg FF_EN TRIM0 TRIM1 TRIM2 TRIM3 VSS}
-set ports {VIN VSS VREF ea_out pg sum inm FF_EN TRIM0 TRIM1 TRIM2 TRIM3 ib_ff ib_sa}
+# one metal2 track a net; enable and VIN at the bottom, VSS at the top next to the amplifiers
+set nets {enable VIN VREF lev tap s1 s2 ffr ffo n0 n1 n2 rb sum pg d3 d2 d1 tail ib_ff ib_sa inm sg FF_EN TRIM0 TRIM1 TRIM2 TRIM3 VSS}
+set ports {VIN VSS VREF ea_out pg sum inm FF_EN TRIM0 TRIM1 TRIM2 TRIM3 ib_ff ib_sa enable}
 set track {}
 set taps {}
 set descents {}
@@ -552,12 +617,6 @@ set gap1 [expr {$amp_bottom + 5.6}]
 set gap2 [expr {$amp_bottom + 6.2}]
 set logic_left [expr {$x + 3.4}]
 
-# a short-channel gate pad is under the metal1 minimum area, so it is grown outward
-proc grow_pad {name side} {
-    set y [pad_y $name $side]
-    rect metal1 [expr {[device_at $name x] - 0.145}] [expr {$y - $side * 0.115}] [expr {[device_at $name x] + 0.145}] [expr {$y + $side * 0.2}]
-}
-
 proc inverter {name x wp wn} {
     global y_vin y_vss
     device ${name}_p sky130_fd_pr__pfet_01v8 [expr {$x - 0.79}] [expr {$y_vin - $wp - 1.66}] w $wp l 0.15 nf 1 viagt 100
@@ -667,7 +726,8 @@ proc up {net point} {
     lassign $point x y
     drop_up $net $x $y
 }
-foreach {chain first last} {rref VREF lev rg sum VSS rt VIN tap rb tap VSS rl1 ffo VSS rl2 ffr VSS} {
+up tap [lindex $rb_points 0]
+foreach {chain first last} {rref VREF lev rg sum VSS rt VIN tap rl1 ffo VSS rl2 ffr VSS} {
     set points [set ${chain}_points]
     up $first [lindex $points 0]
     up $last [lindex $points end]
@@ -675,6 +735,7 @@ foreach {chain first last} {rref VREF lev rg sum VSS rt VIN tap rb tap VSS rl1 f
 drop_up s1 [expr {[column_x loads $rd_col] - 0.4}] [head_y loads 0 bottom]
 drop_up s2 [expr {[column_x loads $rd_col] + 0.4}] [head_y loads 0 top]
 foreach {net k} $feedback_taps { up $net [lindex $feedback_points $k] }
+foreach rise $switch_rises { drop_up {*}$rise }
 foreach {name top_net bottom_net} {cf_ff lev VSS ct VIN tap cf_sa sum pg} {
     drop_up $top_net [cap_at $name top_x] [cap_at $name y] 4
     drop_up $bottom_net [cap_at $name bottom_x] [cap_at $name y] 4
