@@ -52,7 +52,7 @@ signoff: netlists build/ffrc_core.spice layout
 
 test: unit signoff
 
-whole: netlists
+whole: netlists build/ffrc_core.spice layout
 	signoff sim signoff/padripple.toml whole --corner tt
 
 # Needs matplotlib, which CI does not install. The runs go to build/signoff/sheet-plots-*, two

@@ -37,11 +37,23 @@ xunit unit VSS VSS sky130_fd_pr__res_high_po_1p41 L=7.5 mult=1
 
 .control
 set noaskquit
+
+* A vector made before the first analysis is visible from every plot, so the
+* running figures start ahead of the operating point.
 let error = 0
 let ea_low = 10
 let ea_high = -10
 let headroom = 10
 let rf_peak = 0
+
+* the figures mean nothing unless padripple regulates
+op
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V at the operating point, so padripple is not regulating"
+  quit 1
+end
+
 foreach load 0 5e-3 10e-3
   alter iload dc = $load
   dc vsupply 1.62 1.98 0.04

@@ -18,6 +18,8 @@ ren supply EN 1k
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS 10m
+* An ideal sink could hold VOUT below ground with the pass device off, so a kit diode clamps it
+xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
@@ -31,12 +33,22 @@ save VOUT VIN corner
 
 * reference value at 1.8 V, and the corner's own supply
 op
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V at 1.8 V, so padripple is not regulating"
+  quit 1
+end
 let target = 0.99 * v(VOUT)
 set vout_nominal = "$&v(VOUT)"
 set target = "$&target"
 let supply_corner = v(corner)
 alter vsupply dc = $&supply_corner
 op
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V at the corner supply, so padripple is not regulating"
+  quit 1
+end
 set vout_at_vdd = "$&v(VOUT)"
 
 * sweep down until VOUT leaves regulation

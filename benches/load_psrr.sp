@@ -28,6 +28,8 @@ ren supply EN 1k
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS {iload}
+* An ideal sink could hold VOUT below ground with the pass device off, so a kit diode clamps it
+xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
@@ -38,9 +40,15 @@ xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 .control
 set noaskquit
 set num_threads=1
+
+* the figures mean nothing unless padripple regulates
 op
-let vout_v = v(VOUT)
-echo "vout_v = $&vout_v"
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V at the operating point, so padripple is not regulating"
+  quit 1
+end
+echo "vout_v = $&vout_op"
 ac lin 3 0.5meg 1.5meg
 let rejection = -db(v(VOUT) / v(VIN))
 let psrr_1meg_db = rejection[1]

@@ -27,6 +27,8 @@ ren supply EN 1k
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS {iload}
+* An ideal sink could hold VOUT below ground with the pass device off, so a kit diode clamps it
+xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 vfb vfb_ea sum sum padripple_open
@@ -40,6 +42,14 @@ iinject 0 vfb_ea dc 0 ac 0
 
 .control
 set noaskquit
+
+* the figures mean nothing unless padripple regulates
+op
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V at the operating point, so padripple is not regulating"
+  quit 1
+end
 
 * voltage injection, then current injection at the same break
 ac dec 40 1 1g

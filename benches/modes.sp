@@ -64,6 +64,11 @@ foreach ff 1 0
         let weight = 2 * weight
       end
       op
+      let vout_op = v(VOUT)
+      if vout_op < 1.1 | vout_op > 1.3
+        echo "Error: VOUT is $&vout_op V at code $code, FF_EN $ff, $load A, so padripple is not regulating"
+        quit 1
+      end
       let vout = v(VOUT)
       if vout < low
         let low = vout

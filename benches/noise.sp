@@ -28,6 +28,8 @@ rdown_ff_en FF_EN VSS 1e12
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS 10m
+* An ideal sink could hold VOUT below ground with the pass device off, so a kit diode clamps it
+xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
@@ -46,8 +48,12 @@ let total_off = 0
 * Each noise analysis leaves a spectrum plot and then a totals plot, so the four runs
 * below leave their spectra in noise1, noise3, noise5 and noise7.
 op
-let vout_v = v(VOUT)
-echo "vout_v = $&vout_v"
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V with FF_EN high, so padripple is not regulating"
+  quit 1
+end
+echo "vout_v = $&vout_op"
 noise v(VOUT) vsupply dec 20 10 10meg
 noise v(VOUT) vsupply dec 20 10 100k
 let total_on = noise4.onoise_total
@@ -55,8 +61,12 @@ let total_on = noise4.onoise_total
 alter rup_ff_en r = 1e12
 alter rdown_ff_en r = 1k
 op
-let vout_off_v = v(VOUT)
-echo "vout_off_v = $&vout_off_v"
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V with FF_EN low, so padripple is not regulating"
+  quit 1
+end
+echo "vout_off_v = $&vout_op"
 noise v(VOUT) vsupply dec 20 10 10meg
 noise v(VOUT) vsupply dec 20 10 100k
 let total_off = noise8.onoise_total

@@ -26,6 +26,12 @@ PIN_ON = "1k"
 PIN_OFF = "1e12"
 
 VOUT_RANGE = (1.1, 1.3)
+
+# An ideal sink holds VOUT at any negative voltage, which gives an operating point a second,
+# latched solution with the pass device off. Real loads stop near ground, so every load is
+# clamped there by a kit diode.
+VOUT_CLAMP = "xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40"
+
 NODESET = ".nodeset v(xdut.xreg.xbias.nb)=0.7 v(xdut.xreg.xbias.pb)=0.9"
 OP_LINE = re.compile(r"^op_vout (\S+) = (\S*)\s*$")
 
@@ -34,8 +40,13 @@ ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLI
 
 # Anything else that ngspice writes to stderr fails the run. A gmin or source
 # stepping that fails is followed by the next method, and by an abort message
-# when none is left, so those lines alone are not failures.
-QUIET = re.compile(r"^\s*$|^Note:|^Warning: (dynamic |true |spice3 )?gmin stepping failed|^Warning: source stepping failed", re.I)
+# when none is left, so those lines alone are not failures. The kit's diodes set IKR to 0,
+# which ngspice reports as too small for the clamp before it leaves the knee out, as intended.
+QUIET = re.compile(
+    r"^\s*$|^Note:|^Warning: (dynamic |true |spice3 )?gmin stepping failed|^Warning: source stepping failed"
+    r"|^Warning: xclamp:\w+: IKR too small - model effect disabled!$",
+    re.I,
+)
 ALARM = re.compile(r"\berror\b|abort|too small|singular|fatal|no such|not found", re.I)
 
 
@@ -142,6 +153,7 @@ ren supply EN 1k
 cout VOUT esr 1u
 resr esr VSS 50m
 {load}
+{VOUT_CLAMP}
 
 xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 {steering}{extra}

@@ -27,6 +27,8 @@ ren supply EN 1k
 cout VOUT esr 1u
 resr esr VSS 50m
 iload VOUT VSS pwl(0 0.1m 20u 0.1m 21u 10m 120u 10m 121u 0.1m)
+* An ideal sink could hold VOUT below ground with the pass device off, so a kit diode clamps it
+xclamp VSS VOUT sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 .include ../spice/padripple.spice
 xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
@@ -36,6 +38,15 @@ xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 
 .control
 set noaskquit
+
+* the figures mean nothing unless padripple regulates
+op
+let vout_op = v(VOUT)
+if vout_op < 1.1 | vout_op > 1.3
+  echo "Error: VOUT is $&vout_op V at the operating point, so padripple is not regulating"
+  quit 1
+end
+
 save VOUT
 tran 10n 250u 0 50n
 meas tran vout_before avg v(VOUT) from=15u to=20u

@@ -133,7 +133,8 @@ def test_transient_deck_has_ramp_ripple_load_and_divider():
     deck = whole.transient_deck(CORNER, 15, True)
     assert "vsupply supply ripple pwl(0 0 2e-05 {vdd})" in deck
     assert "vripple ripple 0 sin(0 0.01 1e+06)" in deck
-    assert "iload VOUT VSS pwl(0 0 2e-05 0.01)" in deck
+    assert "rload VOUT VSS 120" in deck
+    assert search.VOUT_CLAMP in deck
     assert "rup_ff_en supply FF_EN 1k" in deck
     assert "rup_ff_en supply FF_EN 1e12" in whole.transient_deck(CORNER, 15, False)
 
@@ -375,7 +376,7 @@ def _transient(out_gain=0.01, cal_gain=1 / 321, tau=2e-6, drift=0.0, stop=whole.
     vin = np.minimum(t / 20e-6, 1.0) * 1.8 + ripple
     ready = 1.62 / 1.8 * 20e-6
     vout = 1.2 * (1 - np.exp(-np.maximum(t - ready, 0) / tau)) * (t > ready)
-    vout = vout + out_gain * ripple + drift * (t - whole.WINDOW_START_S) / (stop - whole.WINDOW_START_S)
+    vout = vout + out_gain * ripple + drift * np.maximum(t - whole.WINDOW_START_S, 0) / (stop - whole.WINDOW_START_S)
     cal = vin / 321 + (cal_gain - 1 / 321) * ripple
     return t, vin, vout, cal
 
@@ -408,8 +409,11 @@ def test_transient_figures_reject_a_regulator_that_did_not_start():
 
 
 def test_transient_figures_reject_unsettled_or_short_runs():
-    t, vin, vout, cal = _transient(tau=20e-6)
-    with pytest.raises(MeasureError):
+    # a linear rise that reaches 1 % of its end only inside the fit window
+    t, vin, vout, cal = _transient()
+    ready = 1.62 / 1.8 * 20e-6
+    vout = 1.2 * np.clip((t - ready) / (whole.WINDOW_START_S + 5e-6 - ready), 0, 1)
+    with pytest.raises(MeasureError, match="settles"):
         whole.transient_figures(t, vin, vout, cal)
     t, vin, vout, cal = _transient(stop=75e-6)
     with pytest.raises(MeasureError):

@@ -37,7 +37,7 @@ def test_line_step_without_regulation_fails():
 
 
 def test_startup_figures():
-    t = np.linspace(0, 80e-6, 8001)
+    t = np.linspace(0, 200e-6, 20001)
     vin = np.minimum(t / 20e-6, 1.0) * 1.8
     vout = np.clip((t - 15e-6) / 10e-6, 0, 1) * 1.2
     supply = vin + np.where((t > 15e-6) & (t < 25e-6), 0.016, 0)

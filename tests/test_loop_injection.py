@@ -25,7 +25,8 @@ def run(tmp_path, deck, output):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     body = control_block(deck).replace("v(sum)", "v(vfb)").replace("v(inm)", "v(vfb_ea)")
-    netlist = CASE.read_text()
+    # the decks first check that VOUT regulates
+    netlist = CASE.read_text() + "vout VOUT 0 1.2\n"
     if deck.endswith("sa_loop.sp"):
         netlist = netlist.replace("vfb_ea", "inm").replace("vfb", "sum")
         body = control_block(deck)

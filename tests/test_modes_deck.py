@@ -15,7 +15,7 @@ REGULATOR = """
 .subckt sky130_fd_pr__diode_pw2nd_05v5 a c area=1 perim=1
 r1 a c 1e12
 .ends
-.subckt padripple VIN VSS VREF VOUT FF_EN TRIM0 TRIM1 TRIM2 TRIM3
+.subckt padripple VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3
 vsense VOUT core 0
 bcore core VSS V = {vout_law}
 .ends

@@ -23,10 +23,14 @@ msky130_fd_pr__nfet_01v8 d g s b toy_nmos W=10u L=1u
 
 # Each output sinks one fifth of the reference: iop in the operating point, iend after 1 ns.
 BIAS = """
-.subckt bias VIN VSS ib_ea ib_ff ib_sa
+.subckt bias VIN VSS ib_ea ib_ff ib_sa EN ib_ss enable shutdown run
 iea ib_ea VSS pwl(0 {iop / 5} 1n {iend / 5})
 iff ib_ff VSS pwl(0 {iop / 5} 1n {iend / 5})
 isa ib_sa VSS pwl(0 {iop / 5} 1n {iend / 5})
+iss ib_ss VSS pwl(0 {iop / 5} 1n {iend / 5})
+renable enable VSS 100k
+rshutdown shutdown VSS 100k
+rrun run VIN 10k
 rnb nb VSS 100k
 rpb pb VSS 100k
 vgate gate VSS pwl(0 0 1n {startup_gate})
