@@ -33,6 +33,10 @@ tran 10n 300u 0 20n
 
 * settled value, the time VOUT last leaves its 1 % band, and the peak supply current
 meas tran vout_end avg v(VOUT) from=280u to=300u
+if vout_end < 1.1 | vout_end > 1.3
+  echo "Error: VOUT is $&vout_end V at the end, so padripple did not start"
+  quit 1
+end
 let outside = abs(v(VOUT) - vout_end) - 0.01 * vout_end
 meas tran t_settle when outside=0 cross=last
 meas tran supply_peak min i(vsupply) from=0 to=300u

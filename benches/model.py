@@ -45,6 +45,16 @@ CODE_SWEEP = "ac dec 1 100k 1meg"
 REFERENCE_SWEEP = "ac dec 10 100k 10meg"
 PASS_PREFIX = "xdut.xreg.xpass."
 OP_ECHO = re.compile(r"^model_op (\w+) = (\S+)\s*$")
+SHOW_MARK = re.compile(r"^model_show (begin (\w+)|end)\s*$")
+
+# The model meets the transistors' rejection at 1 MHz by construction; at these points it is only compared
+JUDGED_HZ = (1e5, 3e6)
+# ngspice's "ac lin 2" gives its first point alone, so three
+JUDGED_SWEEP = f"ac lin 3 {JUDGED_HZ[0]:g} {JUDGED_HZ[1]:g}"
+
+# Pass device at lower loads, solved at 100 kHz where its capacitances carry
+# less of the terminal currents than at 1 MHz
+LOAD_HZ = 1e5
 
 # Load step as in the step bench, 0.1 to 10 mA in 1 us, with the window cut to the dip
 STEP_LOAD = "pwl(0 0.1m 20u 0.1m 21u 10m)"
@@ -56,6 +66,13 @@ STEP_AFTER = (20e-6, 60e-6)
 SINE_AMPLITUDE = 10e-3
 SETTLE_US = 20
 PERIODS = 10
+
+# The model starts at its 10 mA operating point, and at 0.1 mA its loop is
+# about 50 times slower, so the load is held low this long before the step.
+STEP_SETTLE_US = 60
+
+# Below 1 MHz a sine runs fewer periods, to keep Icarus runs short
+LOW_PERIODS = 4
 
 
 # Decks
@@ -76,15 +93,29 @@ def pair_lines(tag, sweep):
     return [line.replace("{sweep}", sweep) for line in run_pair(tag)]
 
 
+def load_tag(point):
+    return f"load{point}"
+
+
 def blocks_files():
     files = []
-    for tag in ["wide"] + [f"code{other:02d}_{mode}" for other in measure.CODES for mode in ("on", "off")]:
+    tags = ["wide"] + [f"code{other:02d}_{mode}" for other in measure.CODES for mode in ("on", "off")]
+    for tag in tags + [load_tag(point) for point in range(len(model_fit.LOAD_POINTS))]:
         files += [f"{tag}_supply.txt", f"{tag}_load.txt"]
     return files
 
 
+def show_pass(label):
+    return [f"echo model_show begin {label}", "show m : gm gds cgg id", "echo model_show end"]
+
+
+def load_labels():
+    return [load_tag(point) for point in range(len(model_fit.LOAD_POINTS))]
+
+
 def blocks_deck(corner, code):
-    """Operating point, then VIN and load-current runs: a wide sweep at code, and 1 MHz at every code, FF_EN high and low."""
+    """Operating point, then VIN and load-current runs: a wide sweep at code, 1 MHz at every code, FF_EN high and
+    low, and the pass device at lower loads."""
     steps = [
         op_check("blocks"),
         "let model_vin = v(VIN)",
@@ -93,7 +124,7 @@ def blocks_deck(corner, code):
         "echo model_op vin = $&model_vin",
         "echo model_op vout = $&model_vout",
         "echo model_op vfb = $&model_vfb",
-        "show m : gm gds cgg id",
+        *show_pass("blocks"),
     ]
     steps += pair_lines("wide", WIDE_SWEEP)
     for other in measure.CODES:
@@ -102,6 +133,12 @@ def blocks_deck(corner, code):
         steps.append(pin_alters(ff_on=False))
         steps += pair_lines(f"code{other:02d}_off", CODE_SWEEP)
         steps.append(pin_alters(ff_on=True))
+
+    # pass device at lower loads, trimmed code
+    steps.append(pin_alters(code))
+    for label, current in zip(load_labels(), model_fit.LOAD_POINTS):
+        steps += [f"alter iload dc={current:g}", op_check(label), *show_pass(label)]
+        steps += pair_lines(label, CODE_SWEEP)
     return bench_deck(
         corner,
         f"padripple block responses at corner {corner.name}, code {code}, {LOAD_A * 1e3:g} mA",
@@ -118,6 +155,8 @@ def reference_deck(corner, code):
     for ff_on in (True, False):
         label = "ff_on" if ff_on else "ff_off"
         steps += [pin_alters(ff_on=ff_on), op_check(label), REFERENCE_SWEEP, f"wrdata reference_{label}.txt v(VIN) v(VOUT)"]
+        if ff_on:
+            steps += [JUDGED_SWEEP, "wrdata reference_judged.txt v(VIN) v(VOUT)"]
     return bench_deck(
         corner,
         f"padripple rejection at corner {corner.name}, code {code}, {LOAD_A * 1e3:g} mA",
@@ -143,6 +182,40 @@ def step_deck(corner, code):
 
 # Read-out of the block runs
 
+def show_sections(stdout):
+    """Return {label: text} of the 'show' tables between the deck's model_show marks."""
+    sections = {}
+    label = None
+    lines = []
+    for line in stdout.splitlines():
+        match = SHOW_MARK.match(line.strip())
+        if not match:
+            if label is not None:
+                lines.append(line)
+            continue
+        if match[2]:
+            if label is not None:
+                raise measure.MeasureError(f"'show' tables of {label} have no end")
+            label, lines = match[2], []
+        else:
+            if label is None:
+                raise measure.MeasureError("an end of 'show' tables without a beginning")
+            if label in sections:
+                raise measure.MeasureError(f"'show' tables of {label} appear twice")
+            sections[label] = "\n".join(lines)
+            label = None
+    if label is not None:
+        raise measure.MeasureError(f"'show' tables of {label} have no end")
+    return sections
+
+
+def show_section(stdout, label):
+    sections = show_sections(stdout)
+    if label not in sections:
+        raise measure.MeasureError(f"no 'show' tables for {label}")
+    return sections[label]
+
+
 def read_op(stdout):
     """Return the operating point echoed by the blocks deck and the pass device's summed gm, gds, cgg and id."""
     values = {}
@@ -153,7 +226,7 @@ def read_op(stdout):
                 values[match[1]] = float(match[2])
             except ValueError:
                 raise measure.MeasureError(f"operating point {match[1]} reads {match[2]!r}") from None
-    device = pass_device(stdout)
+    device = pass_device(show_section(stdout, "blocks"))
     op = {name: values.get(name) for name in ("vin", "vout", "vfb")}
     missing = [name for name, value in op.items() if value is None]
     if missing:
@@ -239,7 +312,36 @@ def split_runs(folder, tag, r_divider):
     return freq, transfers
 
 
-def fit_blocks(folder, op):
+def at_frequency(freq, values, target):
+    index = int(np.argmin(np.abs(np.log(freq / target))))
+    if abs(freq[index] / target - 1) > 1e-6:
+        raise measure.MeasureError(f"the sweep has no point at {target:g} Hz")
+    return {name: value[index] for name, value in values.items()}
+
+
+def read_loads(folder, stdout, r_divider):
+    """Return the pass device's current, gm and gds at every one of LOAD_POINTS, gm and gds solved at LOAD_HZ."""
+    loads = []
+    for label, current in zip(load_labels(), model_fit.LOAD_POINTS):
+        device = pass_device(show_section(stdout, label))
+        if not device["id"] > current:
+            raise measure.MeasureError(
+                f"{label}: pass device carries {device['id']:.6g} A, not more than the {current:g} A load"
+            )
+        freq, supply = read_run(folder, f"{label}_supply.txt")
+        freq_load, load = read_run(folder, f"{label}_load.txt")
+        if freq.shape != freq_load.shape or np.any(np.abs(freq / freq_load - 1) > 1e-9):
+            raise measure.MeasureError(f"{label}: the two runs have different frequencies")
+        gm, gds = pass_conductances(
+            at_frequency(freq, supply, LOAD_HZ), at_frequency(freq, load, LOAD_HZ), LOAD_HZ, r_divider
+        )
+        if not gm > 0 or not gds > 0:
+            raise measure.MeasureError(f"{label}: pass device gm {gm!r} and gds {gds!r} must be positive")
+        loads.append({"current": device["id"], "gm": gm, "gds": gds})
+    return loads
+
+
+def fit_blocks(folder, op, loads):
     _, wide = split_runs(folder, "wide", op["r_divider"])
     codes = {}
     for code in measure.CODES:
@@ -252,7 +354,7 @@ def fit_blocks(folder, op):
                 for key, value in transfers.items()
                 if key != "freq"
             }
-    return model_fit.fit(op, wide, codes)
+    return model_fit.fit(op, wide, codes, loads)
 
 
 # Transistor references
@@ -263,6 +365,12 @@ def reference_figures(folder):
         freq, vectors = measure.read_wrdata(Path(folder) / f"reference_{label}.txt", ["v(VIN)", "v(VOUT)"])
         rejection[label] = measure.rejection_at_db(freq, vectors["v(VIN)"], vectors["v(VOUT)"], RIPPLE_HZ)
     return rejection["ff_on"], rejection["ff_off"]
+
+
+def judged_figures(folder):
+    """Return {frequency: rejection} of the transistors at JUDGED_HZ, FF_EN high."""
+    freq, vectors = measure.read_wrdata(Path(folder) / "reference_judged.txt", ["v(VIN)", "v(VOUT)"])
+    return {target: measure.rejection_at_db(freq, vectors["v(VIN)"], vectors["v(VOUT)"], target) for target in JUDGED_HZ}
 
 
 def dip_mv(t, vout):
@@ -306,6 +414,11 @@ def build_models(folder):
     return {"icarus": ["vvp", "-n", "model.vvp"], "verilator": [str(build / "model_tb")]}
 
 
+def settle_us(freq):
+    """Settling before a sine is read: SETTLE_US, or four periods where those are longer."""
+    return max(SETTLE_US, 4e6 / freq)
+
+
 def model_plusargs(params_file, code, ff_on, mode, out, freq=RIPPLE_HZ, periods=PERIODS):
     return [
         f"+model_params={params_file}",
@@ -314,17 +427,25 @@ def model_plusargs(params_file, code, ff_on, mode, out, freq=RIPPLE_HZ, periods=
         f"+mode={mode}",
         f"+freq={freq:.9g}",
         f"+amplitude={SINE_AMPLITUDE:g}",
-        f"+settle_us={SETTLE_US}",
+        f"+settle_us={STEP_SETTLE_US if mode == 'step' else settle_us(freq):g}",
         f"+periods={periods}",
         f"+out={out}",
     ]
 
 
+def periods_at(freq):
+    return PERIODS if freq >= RIPPLE_HZ else LOW_PERIODS
+
+
 def model_rejection_db(runner, folder, params_file, code, ff_on, tag, freq=RIPPLE_HZ):
     out = f"{tag}.txt"
     (Path(folder) / out).unlink(missing_ok=True)
-    run_tool(runner + model_plusargs(params_file, code, ff_on, "sine", out, freq), folder, f"{tag}.log")
+    run_tool(runner + model_plusargs(params_file, code, ff_on, "sine", out, freq, periods_at(freq)), folder, f"{tag}.log")
     return sine_rejection_db(Path(folder) / out, freq)
+
+
+def hertz_name(freq):
+    return f"{freq / 1e6:g}meg" if freq >= 1e6 else f"{freq / 1e3:g}k"
 
 
 def read_samples(path):
@@ -365,6 +486,43 @@ def worst_difference(model_by_simulator, reference):
     return max(differences)
 
 
+def worst_judged_difference(model, reference):
+    """Return the largest |model - transistors| over JUDGED_HZ and the simulators.
+
+    model maps each simulator to {frequency: rejection}; reference maps each
+    frequency to the transistors' rejection.
+    """
+    if not model:
+        raise measure.MeasureError("no model figures to compare")
+    differences = []
+    for target in JUDGED_HZ:
+        if target not in reference:
+            raise measure.MeasureError(f"no transistor figure at {target:g} Hz")
+        by_simulator = {}
+        for simulator, values in model.items():
+            if target not in values:
+                raise measure.MeasureError(f"no {simulator} figure at {target:g} Hz")
+            by_simulator[simulator] = values[target]
+        differences.append(worst_difference(by_simulator, reference[target]))
+    return max(differences)
+
+
+def worst_ratio(model_by_simulator, reference):
+    """Return the model's figure over the reference for the simulator farthest from it (by the log of the ratio)."""
+    if not model_by_simulator:
+        raise measure.MeasureError("no model figures to compare")
+    reference = _finite(reference)
+    if not reference > 0:
+        raise measure.MeasureError(f"reference figure is {reference!r}, not positive")
+    ratios = []
+    for value in model_by_simulator.values():
+        value = _finite(value)
+        if not value > 0:
+            raise measure.MeasureError(f"model figure is {value!r}, not positive")
+        ratios.append(value / reference)
+    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
+
+
 def least_improvement(model):
     """Return the smaller feed-forward improvement (FF_EN high less low, dB) of the simulators' runs."""
     return min(_finite(runs["on"]) - _finite(runs["off"]) for runs in _runs(model))
@@ -401,18 +559,22 @@ def main():
         code, _ = search_code(corner, note)
 
         stdout = run_ngspice(corner, "blocks", blocks_deck(corner, code), blocks_files())
-        check_regulation(stdout, ["blocks"])
+        check_regulation(stdout, ["blocks"] + load_labels())
         op = read_op(stdout)
-        params = fit_blocks(folder, op)
+        loads = read_loads(folder, stdout, op["r_divider"])
+        params = fit_blocks(folder, op, loads)
         params_file = folder / PARAMS_FILE
         model_fit.write_params(
             params_file, params, f"padripple_model parameters at corner {corner.name}, fitted by benches/model.py"
         )
         equations = {ff_on: model_fit.rejection_db(params, RIPPLE_HZ, code, ff_on) for ff_on in (True, False)}
+        equations_judged = {target: model_fit.rejection_db(params, target, code, True) for target in JUDGED_HZ}
 
-        stdout = run_ngspice(corner, "reference", reference_deck(corner, code), ["reference_ff_on.txt", "reference_ff_off.txt"])
+        references = ["reference_ff_on.txt", "reference_ff_off.txt", "reference_judged.txt"]
+        stdout = run_ngspice(corner, "reference", reference_deck(corner, code), references)
         check_regulation(stdout, ["ff_on", "ff_off"])
         psrr, psrr_ff_off = reference_figures(folder)
+        judged = judged_figures(folder)
 
         stdout = run_ngspice(corner, "step", step_deck(corner, code), ["step.txt"])
         t, vectors = measure.read_wrdata(folder / "step.txt", ["v(VOUT)"])
@@ -426,8 +588,15 @@ def main():
                 "on": model_rejection_db(runner, folder, params_file, code, True, f"{simulator}_ff_on"),
                 "off": model_rejection_db(runner, folder, params_file, code, False, f"{simulator}_ff_off"),
                 "dip": model_dip_mv(runner, folder, params_file, code, f"{simulator}_step"),
+                "judged": {
+                    target: model_rejection_db(
+                        runner, folder, params_file, code, True, f"{simulator}_{hertz_name(target)}", target
+                    )
+                    for target in JUDGED_HZ
+                },
             }
 
+        judged_by_simulator = {name: model[name]["judged"] for name in SIMULATORS}
         figures = {
             "psrr_error_db": worst_difference({name: model[name]["on"] for name in SIMULATORS}, psrr),
             "model_psrr_1meg_icarus_db": model["icarus"]["on"],
@@ -438,20 +607,35 @@ def main():
             "psrr_1meg_ff_off_db": psrr_ff_off,
             "model_dip_mv": largest_dip(model),
             "dip_mv": transistor_dip,
-            "trim_code": code,
+            "dip_ratio": worst_ratio({name: model[name]["dip"] for name in SIMULATORS}, transistor_dip),
+            "psrr_judged_error_db": worst_judged_difference(judged_by_simulator, judged),
         }
+        for target in JUDGED_HZ:
+            for simulator in SIMULATORS:
+                figures[f"model_psrr_{hertz_name(target)}_{simulator}_db"] = model[simulator]["judged"][target]
+            figures[f"psrr_{hertz_name(target)}_db"] = judged[target]
+        figures["trim_code"] = code
         lines = [figure(name, value) for name, value in figures.items()]
     except (SimulationError, measure.MeasureError) as err:
         note(f"model: {err}")
         return 1
 
-    note(f"corner {corner.name}, code {code}, 1 MHz, {LOAD_A * 1e3:g} mA")
-    note("                          FF_EN high   FF_EN low    dip")
-    note(f"transistors               {psrr:8.2f} dB {psrr_ff_off:8.2f} dB {transistor_dip:6.2f} mV")
-    note(f"model equations (Python)  {equations[True]:8.2f} dB {equations[False]:8.2f} dB")
+    note(f"corner {corner.name}, code {code}, {LOAD_A * 1e3:g} mA; fitted at 1 MHz, judged at 100 kHz and 3 MHz")
+    note(f"{'':26}{'1 MHz':>11}{'FF_EN low':>12}{'100 kHz':>12}{'3 MHz':>12}{'dip':>10}")
+    note(
+        f"transistors               {psrr:8.2f} dB {psrr_ff_off:8.2f} dB {judged[JUDGED_HZ[0]]:8.2f} dB "
+        f"{judged[JUDGED_HZ[1]]:8.2f} dB {transistor_dip:6.2f} mV"
+    )
+    note(
+        f"model equations (Python)  {equations[True]:8.2f} dB {equations[False]:8.2f} dB "
+        f"{equations_judged[JUDGED_HZ[0]]:8.2f} dB {equations_judged[JUDGED_HZ[1]]:8.2f} dB"
+    )
     for simulator in SIMULATORS:
         values = model[simulator]
-        note(f"model, {simulator:<18} {values['on']:8.2f} dB {values['off']:8.2f} dB {values['dip']:6.2f} mV")
+        note(
+            f"model, {simulator:<18} {values['on']:8.2f} dB {values['off']:8.2f} dB "
+            f"{values['judged'][JUDGED_HZ[0]]:8.2f} dB {values['judged'][JUDGED_HZ[1]]:8.2f} dB {values['dip']:6.2f} mV"
+        )
     print("\n".join(lines))
     return 0
 

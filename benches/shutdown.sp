@@ -33,6 +33,10 @@ tran 1u 5.52m 0 2u
 
 * discharge time from EN falling, and the standby current once VOUT is below 0.1 V
 meas tran vout_on avg v(VOUT) from=10u to=20u
+if vout_on < 1.1 | vout_on > 1.3
+  echo "Error: VOUT is $&vout_on V before EN falls, so padripple is not regulating"
+  quit 1
+end
 meas tran t_low when v(VOUT)=0.1 fall=1
 meas tran vout_5ms find v(VOUT) at=5.02m
 meas tran supply_current avg i(vsupply) from=5.02m to=5.52m

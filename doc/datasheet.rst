@@ -184,10 +184,13 @@ common-centroid, and R_f, R_ff and the bank share one resistor array.
 Model
 -----
 
-padripple_model (model/padripple_model.sv) is the regulator's small-signal response in real
-numbers, for records too long for the transistors. The model bench fits it at each corner from
-block runs of the extracted core and compares it with the transistors at 1 MHz, 10 mA and the
-trimmed code: the model lands within 0.13, 0.01 and 0.26 dB at tt, slow and fast, in Icarus and
-in Verilator alike. It is linearised at 10 mA, so it reads the load-step dip about three times
-low (0.71 against 2.23 mV at tt). doc/model_records.rst holds its rejection against frequency
-for all 16 codes and over temperature at the trimmed code (``make model-records``, model).
+padripple_model (model/padripple_model.sv) is the regulator's response in real numbers, for
+records too long for the transistors. The model bench fits it at each corner from block runs of
+the transistor regulator. The fit meets the transistors' rejection at 1 MHz, 10 mA and every
+code (within 0.02 dB at the trimmed code), and the model is only judged at 100 kHz and 3 MHz. In
+the schematic runs of the model bench it lands within 0.37, 0.61 and 0.45 dB of the transistors
+there at tt, slow and fast, in Icarus and in Verilator alike. Its pass device's gm and gds follow the current
+from 0.1 to 10 mA, so it also gives the load-step dip: 2.46 against 2.33 mV at tt, 2.35 against
+2.20 mV at slow and 2.76 against 2.78 mV at fast. doc/model_records.rst holds its rejection
+against frequency for all 16 codes and over temperature at the trimmed code
+(``make model-records``, model).

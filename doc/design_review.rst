@@ -205,3 +205,44 @@ where noted) with the drawn core extracted, unless a row names another run.
      - rows logic_rejection, logic_search_loss, logic_fallback
      - Fixed. Codes 8, 13 and 10, the AC sweep's best at each corner, with 79.4, 65.5 and
        82.1 dB after the search.
+   * - 22
+     - The soft start acts only through the amplifiers, which are not biased for several
+       microseconds after EN rises or VIN comes up. Once pg's pull-up is released, R_f and the
+       summing network take pg past VIN less a threshold within about 1 us and the pass device
+       conducts 190 to 222 mA.
+     - high
+     - pg's pull-up in the pass stage is on from power-up and while EN is low. It is released
+       by run, a flag from a replica of one amplifier sink on the filtered bias gate, against
+       an eighth of the bias mirror, which holds rdy_n high from power-up through a capacitor to
+       VIN. The planned ramp on a third input of the error amplifier was not enough by itself
+       (doc/failures.rst, "Soft start below the error amplifier's input range" and "Error
+       amplifier output ceiling at release"): the amplifier's mirror now has a level shift that
+       lets its input work from 0 V, and a start clamp sinks current from the summing node
+       while vfb runs ahead of the ramp.
+     - rows inrush_supply (1 us and 1 ms ramps), inrush_enable, start_guard_release,
+       bias_startup_enable at every corner; fault soft_start_no_cap
+     - See the README's results for the figures of the last CI run.
+   * - 23
+     - The ramp did not fit the benches that carry locked rows: the whole bench stopped at
+       80 us and whole_logic started its search at 32 us, partway up the ramp, and a ramp
+       device still sharing the tail would move VOUT across the fit window.
+     - high
+     - The ramp is clamped 0.49 to 0.82 V above VREF by a 0.42/4 lvt device, where the ramp
+       input is off. The whole bench now stops at 150 us with its window from 140 us, and
+       whole_logic starts its search at 130 us, after VOUT has settled within 20 uV at every
+       corner. The datasheet's start-up deck runs to 200 us. The loads of these benches are
+       resistors, since the soft start holds the pass device off while VIN is already up.
+     - rows regulation_tt, regulation, startup, logic_rejection, logic_search_loss; CI wall time
+     - See the README's results. The locked 100 us start-up row is unchanged.
+   * - 24
+     - Shutdown as planned turns the bias start-up injector on: the start-up stack and keeper
+       are PMOS gated by nb, so nb at VSS turns the stack on and the injector conducts between
+       pb and nb, about 40 uA against a 1 uA standby.
+     - medium
+     - A PMOS switch in series with the start-up stack at VIN, off in shutdown, and NMOS
+       switches holding sx and nb at VSS. The VIN/3 divider and R_f's summing end have their
+       own switches, the soft start's current source has its gate pulled to VIN, and VOUT is
+       discharged through 1 kOhm.
+     - rows standby_current and shutdown_discharge at every corner; start bench case of EN
+       rising with VIN present (bias_startup_enable); fault divider_switch_missing
+     - See the README's results.

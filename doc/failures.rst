@@ -230,11 +230,47 @@ words by a task, the value is checked for number characters and then read with %
 Load-step dip of the linear model
 ---------------------------------
 
-The model is linearised at 10 mA, and the load step starts from 0.1 mA, where the pass device's
-gm is far lower and the loop crosses over later. The model reads a dip of 0.71 mV at tt against
-2.23 mV from the transistors (model bench, tt), 0.71 against 2.11 mV at slow and 0.80 against
-2.69 mV at fast. The rejection at 10 mA is unaffected, and the dip is printed beside the
-transistors' figure and gates nothing.
+The model was linearised at 10 mA, and the load step starts from 0.1 mA, where the pass device's
+gm is far lower. It read a dip of 0.71 mV at tt against 2.23 mV from the transistors (model
+bench, tt, extracted core). Most of the dip is the settled output moving with load, through the
+gate swing between the two loads, which a gm fixed at 10 mA makes far too small. The pass
+device's current is now a state of the model, and gm and gds are tabled against it at 0.1, 0.3,
+1, 3 and 10 mA from the model bench's own runs. The dip now reads 2.46 against 2.33 mV at tt,
+2.35 against 2.20 at slow and 2.76 against 2.78 at fast (model bench, schematic).
+
+Error amplifier with one pole in the model
+------------------------------------------
+
+Fitted to meet 1 MHz exactly, the model read 9.0 dB high at 100 kHz and 7.6 dB high at 3 MHz at
+tt (model bench, schematic, code 5). VIN reaches ea_out through the error amplifier's tail
+current (its tail gate carries 99 % of VIN) and the mirror's pole, and ea_out forms a complex
+pole pair with the summing amplifier's input near 3 MHz. An output pole plus a mirror pole still
+missed by 4.1 dB at fast. The divider and VIN paths now share four poles, fitted together over
+10 kHz to 10 MHz, and the model lands within 0.61 dB at both frequencies at every corner. Note
+that ngspice's ``ac lin 2 100k 3meg`` returns only the first point, so the bench uses three.
+
+Diode clamp warning in the command benches
+------------------------------------------
+
+The kit's diode sets IKR to 0, and ngspice warns "IKR too small" on stderr for the output clamp,
+which failed every trim run, since the command benches fail on any stderr line (trim bench at
+fast, 85 C, 1.98 V). That one warning is now accepted, from the clamp only.
+
+Operating-point check ahead of the dc sweep
+-------------------------------------------
+
+With the regulation check placed first in the dc deck, the running figures were made in the
+operating point's plot and the DC sweeps could not see them. The stand-in test caught it ("RHS
+error * 1e3 invalid"). The figures now start ahead of the first analysis.
+
+Divider switch with no VSS landing
+----------------------------------
+
+The first layout of the divider's shutdown switch, placed right above the divider's foot,
+stopped ``make layout`` with "no clear landing for VSS". The summing amplifier's nmos mirror
+drops its wires every 1.58 um there, and the script keeps each rise 0.8 um clear of them. The
+switch now sits in the gap between the long array and the divider, and the divider's foot reaches
+it over about 8 um of metal2 on a quiet node.
 
 Start-up search misled by settling drift
 ----------------------------------------

@@ -1,4 +1,6 @@
-// Model bench testbench: a sine on vin or a load step, with samples written as 't vin t vout'
+// Model bench testbench: a sine on vin or a load step, with samples written as 't vin t vout'.
+// The model starts at its 10 mA operating point, so a step run first holds the low load for
+// settle_us and writes its record from there, with time counted from that point.
 /* verilator lint_off DECLFILENAME */
 module TB;
   /* verilator lint_on DECLFILENAME */
@@ -23,7 +25,7 @@ module TB;
   string mode, out;
   int code, enable, periods, file;
   real freq, amplitude, settle_us, vin_op, iload_op;
-  real now_ns, start_ns, stop_ns, sample_ns, next_ns;
+  real now_ns, start_ns, stop_ns, sample_ns, next_ns, origin_ns;
 
   function automatic real step_load(real at_ns);
     if (at_ns < STEP_START_NS) return STEP_LOW;
@@ -49,13 +51,15 @@ module TB;
     vin_op = dut.vin_op;
     iload_op = dut.iload_op;
     if (mode == "sine") begin
+      origin_ns = 0.0;
       start_ns = settle_us * 1e3;
       stop_ns = start_ns + periods * 1e9 / freq;
       sample_ns = 1e9 / freq / 500.0;
       if (sample_ns < STEP_NS) sample_ns = STEP_NS;
     end else if (mode == "step") begin
-      start_ns = 0.0;
-      stop_ns = STEP_END_NS;
+      origin_ns = settle_us * 1e3;
+      start_ns = origin_ns;
+      stop_ns = origin_ns + STEP_END_NS;
       sample_ns = STEP_SAMPLE_NS;
     end else begin
       $fatal(1, "TB: unknown mode %s", mode);
@@ -71,10 +75,10 @@ module TB;
         iload = iload_op;
       end else begin
         vin = vin_op;
-        iload = step_load(now_ns);
+        iload = step_load(now_ns - origin_ns);
       end
       if (now_ns >= next_ns - STEP_NS / 4.0) begin
-        $fwrite(file, "%.9e %.15e %.9e %.15e\n", now_ns * 1e-9, vin, now_ns * 1e-9, vout);
+        $fwrite(file, "%.9e %.15e %.9e %.15e\n", (now_ns - origin_ns) * 1e-9, vin, (now_ns - origin_ns) * 1e-9, vout);
         next_ns += sample_ns;
       end
       if (now_ns > stop_ns + STEP_NS / 2.0) break;

@@ -72,9 +72,10 @@ temperature below, and the model is then driven with a 10 mV sine on VIN at 10 m
 read by a Fourier sum over whole periods after 20 us of settling. At 27 C and 1.8 V the model
 agrees with the transistors' 16-code search at 1 MHz (model bench, ``psrr_error_db``).
 
-Each block of the model is fitted to meet the transistors exactly at 1 MHz, so the figures away
-from 1 MHz are estimates. Below 1 MHz they read high: the trim bench finds a worst of 63.3 dB
-from 10 Hz to 1 MHz at tt on the extracted core, where the model reads 68.5 dB at 10 kHz.
+The model meets the transistors' rejection at 1 MHz by construction. The model bench also
+compares it with the transistors at 100 kHz and 3 MHz, where nothing in the fit meets them, and
+requires it within 3 dB there (``psrr_judged_error_db``). Figures further from 1 MHz are
+estimates.
 
 The records were made by ``make model-records``, which runs::
 

@@ -21,8 +21,14 @@ def _params(**changes):
     params = {name: 0.0 for name in model_fit.parameter_names()}
     params.update(
         vin_op=1.8, iload_op=0.01, vout_op=1.2, divider=0.5, r_divider=240e3, c_out=1e-6, esr=0.05,
-        gm=0.1, gds=0.003, c_gate=3e-12, ea_tau=1e-7, ff_zero_tau=3e-8, ff_tau=5e-8, sa_out_ohm=5e3,
+        gm=0.1, gds=0.003, c_gate=3e-12, ff_zero_tau=3e-8, ff_tau=5e-8, sa_out_ohm=5e3,
     )
+    for mode in range(model_fit.EA_POLES):
+        params[f"ea_pole_re_{mode}"] = -1e7
+    for point, current in enumerate(model_fit.LOAD_POINTS):
+        params[f"pass_current_{point}"] = current * 1.0005
+        params[f"pass_gm_{point}"] = 16 * current
+        params[f"pass_gds_{point}"] = 0.5 * current
     params.update(changes)
     return params
 
@@ -95,6 +101,96 @@ def test_fit_lead_recovers_the_divider_and_the_pair():
     zero_tau, pair_tau = model_fit.fit_lead(freq, response)
     assert zero_tau == pytest.approx(3.5e-8, rel=0.03)
     assert pair_tau == pytest.approx(5e-8, rel=0.03)
+
+
+# Shared poles and modes
+
+POLES = [complex(-2 * math.pi * 5e4, 0), complex(-2 * math.pi * 2e6, 0), complex(-2 * math.pi * 3e6, 2 * math.pi * 1.5e6)]
+DIVIDER_GAINS = [complex(2.0, 0), complex(45.0, 0), complex(-6.0, 3.0)]
+SUPPLY_GAINS = [complex(-0.004, 0), complex(0.01, 0), complex(0.02, -0.03)]
+FREQ = np.logspace(3, 8, 51)
+
+
+def _relative(values):
+    return 1 / np.abs(values)
+
+
+def _absolute(values):
+    return 1 / np.maximum(np.abs(values), model_fit.EA_SUPPLY_FLOOR)
+
+
+def test_modes_of_a_real_pole_and_a_pair():
+    # a real mode g / (1 + s tau), and a pair's mode as the real system of its complex one
+    pole = complex(-1e6, 0)
+    assert complex(model_fit.modes(1e6 / (2 * math.pi), [pole], [3.0])) == pytest.approx(3.0 / (1 + 1j), rel=1e-12)
+    pair, gain = complex(-1e6, 2e6), complex(1.0, 0.5)
+    s = 1j * 1e6
+    expected = 0.5 * (gain / (1 - s / pair) + gain.conjugate() / (1 - s / pair.conjugate()))
+    assert complex(model_fit.modes(1e6 / (2 * math.pi), [pair], [gain])) == pytest.approx(expected, rel=1e-12)
+    assert complex(model_fit.modes(0.0 + 1e-9, [pair], [gain])) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_shared_poles_recover_a_real_pole_a_pair_and_another_real_pole():
+    divider = 0.3 + model_fit.modes(FREQ, POLES, DIVIDER_GAINS)
+    supply = 0.05 + model_fit.modes(FREQ, POLES, SUPPLY_GAINS)
+    poles = model_fit.shared_poles(FREQ, [divider, supply], [_relative, _absolute])
+    assert sorted(poles, key=abs) == pytest.approx(sorted(POLES, key=abs), rel=1e-4)
+
+
+def test_modes_at_recovers_the_gains_and_meets_the_anchor():
+    supply = 0.05 + model_fit.modes(FREQ, POLES, SUPPLY_GAINS)
+    hf, gains = model_fit.modes_at(FREQ, supply, _absolute, POLES)
+    assert hf == pytest.approx(0.05, rel=1e-6)
+    assert gains == pytest.approx(SUPPLY_GAINS, rel=1e-6)
+
+    # a response the modes cannot follow is still met at the anchor
+    bent = supply * (1 + 0.2j * FREQ / 1e7)
+    hf, gains = model_fit.modes_at(FREQ, bent, _absolute, POLES)
+    index = int(np.argmin(np.abs(FREQ - 1e6)))
+    assert complex(hf + model_fit.modes(1e6, POLES, gains)) == pytest.approx(bent[index], rel=1e-9)
+
+
+def test_shared_poles_refuse_short_or_broken_sweeps():
+    divider = model_fit.modes(FREQ, POLES, DIVIDER_GAINS)
+    with pytest.raises(MeasureError, match="fewer than"):
+        model_fit.shared_poles(FREQ[::4], [divider[::4]], [_relative])
+    broken = divider.copy()
+    broken[20] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model_fit.shared_poles(FREQ, [broken], [_relative])
+    with pytest.raises(MeasureError, match="no point at"):
+        model_fit.modes_at(FREQ[FREQ != 1e6] * 1.01, divider[FREQ != 1e6], _relative, POLES)
+
+
+def test_parameters_refuse_an_unstable_pole():
+    with pytest.raises(MeasureError, match="left half-plane"):
+        model_fit.response(_params(ea_pole_re_2=1e5), 1e6, 8, True)
+
+
+# Pass device against its current
+
+def test_conductance_follows_a_power_law_between_points_and_holds_beyond():
+    currents, values = [1e-4, 1e-3, 1e-2], [2e-3, 1.6e-2, 0.1]
+    assert model_fit.conductance_at(currents, values, 1e-3) == pytest.approx(1.6e-2)
+    assert model_fit.conductance_at(currents, values, math.sqrt(1e-4 * 1e-3)) == pytest.approx(math.sqrt(2e-3 * 1.6e-2))
+    assert model_fit.conductance_at(currents, values, 1e-5) == pytest.approx(2e-3)
+    assert model_fit.conductance_at(currents, values, 0.05) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize(
+    "currents, values",
+    [([1e-3, 1e-4], [1e-2, 1e-3]), ([1e-4, 1e-3], [1e-3, -1e-2]), ([1e-4, 1e-3], [1e-3]), ([1e-4], [1e-3])],
+)
+def test_conductance_refuses_a_bad_table(currents, values):
+    with pytest.raises(MeasureError):
+        model_fit.conductance_at(currents, values, 5e-4)
+
+
+def test_pass_table_ends_at_the_operating_point():
+    currents, gm, gds = model_fit.pass_table(_params())
+    assert currents[-1] == pytest.approx(0.01 + 1.2 / 240e3)
+    assert gm[-1] == 0.1 and gds[-1] == 0.003
+    assert currents[0] == pytest.approx(1e-4 * 1.0005) and gm[0] == pytest.approx(1.6e-3)
 
 
 # The model's equations
@@ -190,8 +286,13 @@ def test_pass_device_refuses_a_missing_device_or_a_short_row():
         model.pass_device(SHOW.replace("0.04              0.5", "0.04"))
 
 
+def _shown(label, text=SHOW):
+    return f"model_show begin {label}\n{text}model_show end\n"
+
+
 def test_read_op_takes_the_divider_current_from_the_pass_device():
-    stdout = "model_op vin = 1.8\nmodel_op vout = 1.2\nmodel_op vfb = 0.6\n" + SHOW
+    lighter = SHOW.replace("0.004             0.006005", "0.00004             0.00006")
+    stdout = "model_op vin = 1.8\nmodel_op vout = 1.2\nmodel_op vfb = 0.6\n" + _shown("blocks") + _shown("load0", lighter)
     op = model.read_op(stdout)
     assert op["r_divider"] == pytest.approx(1.2 / 5e-6, rel=1e-6)
     assert op["c_gate"] == pytest.approx(3e-12)
@@ -199,6 +300,65 @@ def test_read_op_takes_the_divider_current_from_the_pass_device():
         model.read_op(stdout.replace("model_op vfb = 0.6\n", ""))
     with pytest.raises(MeasureError, match="reads"):
         model.read_op(stdout.replace("vout = 1.2", "vout = nan?"))
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (_shown("blocks") + _shown("blocks"), "twice"),
+        ("model_show begin blocks\n" + SHOW, "no end"),
+        ("model_show begin blocks\n" + _shown("load0"), "no end"),
+        (SHOW + "model_show end\n", "without a beginning"),
+    ],
+)
+def test_show_sections_refuse_broken_marks(text, message):
+    with pytest.raises(MeasureError, match=message):
+        model.show_sections(text)
+
+
+def test_show_section_must_be_there():
+    with pytest.raises(MeasureError, match="no 'show' tables for load2"):
+        model.show_section(_shown("blocks"), "load2")
+
+
+def _ac_file(path, freq, values):
+    """Write complex vectors as ngspice's wrdata does, 'x re im' for each."""
+    lines = []
+    for index, point in enumerate(freq):
+        lines.append(" ".join(f"{point:.9e} {value[index].real:.12e} {value[index].imag:.12e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _load_runs(folder, label, gm, gds, r_divider):
+    """VIN and load runs of a pass device of known gm and gds, as the blocks deck writes them."""
+    freq = np.array([1e5, 1e6])
+    s = 2j * math.pi * freq
+    output = 1 / (model_fit.ESR + 1 / (s * model_fit.C_OUT)) + 1 / r_divider
+    runs = (("supply", 1.0 + 0 * s, 0.98 - 0.01j + 0 * s, 0.0), ("load", 0.02j + 0 * s, 0.3 + 0.2j + 0 * s, 1.0))
+    for name, vin, pg, drive in runs:
+        vout = (gm * (vin - pg) + gds * vin - drive) / (output + gds)
+        columns = [vin, vout, vout / 2, 0.1 * vin, -0.5 * vin, pg]
+        _ac_file(folder / f"{label}_{name}.txt", freq, columns)
+
+
+def test_read_loads_solves_every_load(tmp_path):
+    r_divider = 240e3
+    stdout = ""
+    for point, current in enumerate(model_fit.LOAD_POINTS):
+        _load_runs(tmp_path, f"load{point}", 16 * current, 0.6 * current, r_divider)
+        table = SHOW.replace("0.004             0.006005", f"{current / 2:.6g}             {current / 2 + 5e-6:.6g}")
+        stdout += _shown(f"load{point}", table)
+    loads = model.read_loads(tmp_path, stdout, r_divider)
+    assert [load["gm"] for load in loads] == pytest.approx([16 * current for current in model_fit.LOAD_POINTS], rel=1e-9)
+    assert [load["gds"] for load in loads] == pytest.approx([0.6 * current for current in model_fit.LOAD_POINTS], rel=1e-9)
+    assert [load["current"] for load in loads] == pytest.approx([current + 5e-6 for current in model_fit.LOAD_POINTS])
+
+    # a load whose device carries less than the load, or whose runs are missing, fails
+    with pytest.raises(MeasureError, match="not more than"):
+        model.read_loads(tmp_path, stdout.replace(f"{0.3e-3 / 2 + 5e-6:.6g}", "1e-6"), r_divider)
+    (tmp_path / "load3_load.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        model.read_loads(tmp_path, stdout, r_divider)
 
 
 def test_pass_conductances_from_two_runs():
@@ -225,6 +385,44 @@ def test_worst_difference_takes_the_larger_in_either_order(values, difference):
 def test_worst_difference_refuses_missing_figures(values, reference):
     with pytest.raises(MeasureError):
         model.worst_difference(values, reference)
+
+
+@pytest.mark.parametrize(
+    "values, ratio",
+    [({"icarus": 2.0, "verilator": 3.0}, 0.8), ({"icarus": 3.0, "verilator": 2.0}, 0.8),
+     ({"icarus": 2.6, "verilator": 3.0}, 1.2), ({"icarus": 3.0, "verilator": 2.6}, 1.2)],
+)
+def test_worst_ratio_takes_the_farther_from_one_in_either_order(values, ratio):
+    # over a reference of 2.5 mV: 0.8 lies farther from 1 than 1.2, and 1.2 farther than 1.04
+    assert model.worst_ratio(values, 2.5) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize(
+    "values, reference",
+    [({}, 2.5), ({"icarus": float("nan")}, 2.5), ({"icarus": 2.0}, 0.0), ({"icarus": -2.0}, 2.5), ({"icarus": 2.0}, None)],
+)
+def test_worst_ratio_refuses_missing_or_meaningless_figures(values, reference):
+    with pytest.raises(MeasureError):
+        model.worst_ratio(values, reference)
+
+
+def test_judged_difference_takes_the_worst_frequency_and_simulator():
+    low, high = model.JUDGED_HZ
+    reference = {low: 58.0, high: 47.0}
+    runs = {"icarus": {low: 58.5, high: 45.5}, "verilator": {low: 59.0, high: 47.2}}
+    assert model.worst_judged_difference(runs, reference) == pytest.approx(1.5)
+    swapped = {"icarus": runs["verilator"], "verilator": runs["icarus"]}
+    assert model.worst_judged_difference(swapped, reference) == pytest.approx(1.5)
+    with pytest.raises(MeasureError, match="no transistor figure"):
+        model.worst_judged_difference(runs, {low: 58.0})
+    with pytest.raises(MeasureError, match="no verilator figure"):
+        model.worst_judged_difference({**runs, "verilator": {low: 59.0}}, reference)
+
+
+def test_sine_runs_settle_longer_at_low_frequency():
+    assert model.settle_us(1e6) == model.SETTLE_US
+    assert model.settle_us(1e5) == pytest.approx(40.0)
+    assert model.periods_at(1e5) == model.LOW_PERIODS and model.periods_at(3e6) == model.PERIODS
 
 
 @pytest.mark.parametrize("first, second", [("icarus", "verilator"), ("verilator", "icarus")])
@@ -295,18 +493,18 @@ def icarus(tmp_path_factory):
     return folder
 
 
-def _run(icarus, params_file, code=8, ff_on=True, out="run.txt"):
-    command = ["vvp", "-n", str(icarus / "model.vvp"), *model.model_plusargs(params_file, code, ff_on, "sine", out)]
+def _run(icarus, params_file, code=8, ff_on=True, out="run.txt", freq=1e6):
+    command = ["vvp", "-n", str(icarus / "model.vvp"), *model.model_plusargs(params_file, code, ff_on, "sine", out, freq)]
     return subprocess.run(command, cwd=icarus, capture_output=True, text=True, check=False)
 
 
-@pytest.mark.parametrize("code, ff_on", [(8, True), (8, False), (3, True)])
-def test_icarus_model_follows_its_equations(icarus, code, ff_on):
+@pytest.mark.parametrize("code, ff_on, freq", [(8, True, 1e6), (8, False, 1e6), (3, True, 1e6), (8, True, 3e6)])
+def test_icarus_model_follows_its_equations(icarus, code, ff_on, freq):
     params = model_fit.read_params(PARAMS_TT)
-    result = _run(icarus, PARAMS_TT, code, ff_on)
+    result = _run(icarus, PARAMS_TT, code, ff_on, freq=freq)
     assert result.returncode == 0, result.stderr
-    expected = model_fit.rejection_db(params, 1e6, code, ff_on)
-    assert model.sine_rejection_db(icarus / "run.txt", 1e6) == pytest.approx(expected, abs=0.5)
+    expected = model_fit.rejection_db(params, freq, code, ff_on)
+    assert model.sine_rejection_db(icarus / "run.txt", freq) == pytest.approx(expected, abs=0.5)
 
 
 @pytest.mark.parametrize(
@@ -316,6 +514,9 @@ def test_icarus_model_follows_its_equations(icarus, code, ff_on):
         lambda lines: lines + ["gm 0.1 0.2"],
         lambda lines: lines + ["gm abc"],
         lambda lines: [line for line in lines if not line.startswith("sa_ff_dc_15 ")],
+        lambda lines: [line for line in lines if not line.startswith("pass_gds_2 ")],
+        lambda lines: [line if not line.startswith("ea_pole_re_1 ") else "ea_pole_re_1 1e5" for line in lines],
+        lambda lines: [line if not line.startswith("pass_current_3 ") else "pass_current_3 0.5" for line in lines],
     ],
 )
 def test_icarus_model_stops_on_a_garbled_file(icarus, tmp_path, edit):

@@ -11,11 +11,29 @@ through it cancels. A 4-bit resistor bank trims the summing gain once per part a
  VIN ─┬──────────┬───────────────────────────────┬─────────────────┐
       │          │ VIN/3, DC coupled             │                 │
    [bias]──ib──>[feedforward_amp]──ffo──┐        │            [pass_stage]
-      │          ^ FF_EN                v (-)    │                 │ pfet_01v8, 2.4 mm
-      │          │      [summing_amp + trim_bank]──────pg──────────┤
-      └──ib──>[error_amp]──ea_out──>(+)   ^ TRIM[3:0]              ├── VOUT ── 1 uF + 50 mOhm, load
+   ^ EN │ run    ^ FF_EN                v (-)    │                 │ pfet_01v8, 2.4 mm
+      │ │        │      [summing_amp + trim_bank]──────pg──────────┤ pull-up on pg until run
+      │ └──>[soft_start]──ramp──┐  ^ TRIM[3:0]                      │
+      └──ib──>[error_amp]──ea_out──>(+)                             ├── VOUT ── 1 uF + 50 mOhm, load
    VREF 0.6 V ─>│    ^ vfb ────────────────────────────────────────┘   (divider of gain 2)
 ```
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.62 to 1.98 V | input rail |
+| VSS | ground | 0 V | |
+| VREF | input | 0.6 V | reference from the SoC |
+| VOUT | output | 1.2 V, 0 to 10 mA | regulated output, 1 uF with 50 mOhm ESR off chip |
+| EN | input | CMOS on VIN | regulator on when high, shutdown when low |
+| FF_EN | input | CMOS on VIN | feed-forward path on when high |
+| TRIM[3:0] | input | CMOS on VIN | static trim code of the summing gain, 8 by default |
+
+EN low stops the bias core with its start-up injector held off, holds pg at VIN, opens every
+resistive path from VIN or pg to VSS and discharges VOUT through about 1 kOhm. When EN rises, or
+VIN comes up with EN tied to it, pg stays pulled up until the amplifiers' bias is ready. Then a
+ramp made from VREF across a poly resistor charges a 9.6 pF capacitor, and the error amplifier
+follows the lower of VREF and the ramp, so VOUT rises in about 60 us and the 1 uF draws 20 to
+30 mA instead of the 108 to 177 mA it drew before (10 us supply ramp, extracted core).
 
 ## Results
 
@@ -70,24 +88,42 @@ plan asks of it.
 
 ## Model and start-up trim logic
 
-padripple_model (model/padripple_model.sv) is the regulator's small-signal response in real
-numbers. The model bench fits it at each corner from block runs of the extracted core, runs it
-in Icarus and in Verilator, and compares its rejection at 1 MHz, 10 mA and the trimmed code with
-the transistors' own AC run on the extracted core. The figures below come from the model bench
-in the same CI run (`signoff run signoff/padripple.toml`).
-Both simulators give the same figure to the printed digit.
+padripple_model (model/padripple_model.sv) is the regulator's response in real numbers. The
+model bench fits it at each corner from block runs of the transistor regulator, runs it in
+Icarus and in Verilator, and compares it with the transistors' own AC run at 10 mA and the
+trimmed code. The fit meets the transistors' rejection at 1 MHz at every code by construction, so
+psrr_error_db mostly checks the time stepping. At 100 kHz and 3 MHz nothing in the fit meets the
+transistors, and there the model is only judged: psrr_judged_error_db is the larger difference of
+the two frequencies and the two simulators. The pass device's gm and gds follow its current,
+tabled from 0.1 to 10 mA in the same bench run, so the model also gives the load-step dip of the
+step bench's waveform (0.1 to 10 mA in 1 us), judged by its ratio to the transistors' dip.
+
+The figures below come from the model bench on the schematic
+(`signoff sim signoff/padripple.toml model --corner CORNER --schematic`), because the core's
+layout was being redrawn. Both simulators give the same figure to the printed digit.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Model against transistors at 1 MHz, psrr_error_db (dB) | at most 3 | 0.13 | 0.01 | 0.26 |
-| Model rejection at 1 MHz, trimmed code (dB) | | 79.2 | 57.0 | 81.8 |
-| Model improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 36.0 | | |
-| Load-step dip, model / transistors (mV) | | 0.71 / 2.23 | 0.71 / 2.11 | 0.80 / 2.69 |
+| Trimmed code | | 4 | 3 | 7 |
+| Rejection at 1 MHz, model / transistors (dB) | | 73.95 / 73.93 | 59.59 / 59.59 | 67.66 / 67.66 |
+| Model against transistors at 1 MHz, psrr_error_db (dB) | at most 3 | 0.01 | 0.01 | 0.01 |
+| Rejection at 100 kHz, model / transistors (dB) | | 56.99 / 57.35 | 52.37 / 52.12 | 57.07 / 57.52 |
+| Rejection at 3 MHz, model / transistors (dB) | | 47.44 / 47.07 | 48.78 / 48.17 | 48.28 / 48.00 |
+| Model against transistors at 100 kHz and 3 MHz, psrr_judged_error_db (dB) | at most 3 | 0.37 | 0.61 | 0.45 |
+| Model improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 31.0 | | |
+| Load-step dip, model / transistors (mV) | | 2.46 / 2.33 | 2.35 / 2.20 | 2.76 / 2.78 |
+| Dip ratio, model over transistors | 0.75 to 1.25 | 1.05 | 1.07 | 0.99 |
 
-The model is linearised at 10 mA, so it reads the load-step dip about three times low: the step
-starts at 0.1 mA, where the pass device has far less gm (doc/failures.rst). The dip gates
-nothing. `make model-records` writes the model's long records (all 16 codes against frequency,
-and three temperatures at the trimmed code) into doc/model_records.rst.
+Two parts of the model need more than one pole or one operating point. The error amplifier's
+divider and VIN paths share four poles, fitted together to its block sweeps from 10 kHz to
+10 MHz. They belong to the bias's sink filter (VIN moves the amplifier's tail current through
+it), the amplifier's output node, and its mirror loaded by the summing amplifier's input pair,
+and the last two can form a complex pair. With one pole the model's equations read 9.0 dB high
+at 100 kHz and 7.6 dB high at 3 MHz at tt. The pass device's table matters because most of the
+dip is the output settling lower at 10 mA, by the gate swing from 0.1 to 10 mA over the loop
+gain, and a gm fixed at 10 mA makes that swing far too small (the model read 0.71 mV against
+2.23 mV at tt). `make model-records` writes the model's long records (all 16 codes against
+frequency, and three temperatures at the trimmed code) into doc/model_records.rst.
 
 trim_search (rtl/trim_search.sv, doc/trim_logic.rst) moves the production search on chip. Its
 testbench runs around the model in Icarus and in Verilator with 26 cases and a reset test, and
