@@ -159,6 +159,8 @@ xdut VIN VSS VREF VOUT EN FF_EN TRIM0 TRIM1 TRIM2 TRIM3 padripple
 {steering}{extra}
 .control
 set num_threads=1
+* steps under 10 ps print as repeated times at wrdata's default eight digits
+set numdgt=12
 {control}
 echo {DONE}
 .endc

@@ -28,10 +28,9 @@ RTL = ROOT / "rtl" / "trim_search.sv"
 WRAPPER = ROOT / "benches" / "trim_cosim.sv"
 
 PERIOD_S = 1.0 / RIPPLE_HZ
-RAMP_S = 20e-6
 RIPPLE_V = 10e-3
 RESET_S = (0.5e-6, 2e-6)
-START_S = 130e-6
+START_S = 10e-6
 CLOCK_HZ = 16e6
 SETTLE_SAMPLES = 3
 SUM_SAMPLES = 2
@@ -218,7 +217,9 @@ def build_logic(folder, settle=SETTLE_SAMPLES, samples=SUM_SAMPLES):
 def transient_deck(corner, vvp, times):
     supply = "\n".join(
         [
-            f"vsupply supply ripple pwl(0 0 {RAMP_S:g} {{vdd}})",
+            # The run starts from the regulating operating point rather than a supply ramp: the
+            # soft start would add 130 us before the search, and the whole bench covers start-up.
+            "vsupply supply ripple dc {vdd}",
             f"vripple ripple 0 sin(0 {RIPPLE_V:g} {RIPPLE_HZ:g})",
         ]
     )
@@ -226,17 +227,16 @@ def transient_deck(corner, vvp, times):
     detector, vin_nodes, vout_nodes = detector_lines()
     logic, pins = logic_lines(vin_nodes, vout_nodes, vvp.name)
     extra = "\n".join(["", *detector, "", *logic, "", OPTIONS, ""])
-    control = f"tran 1n {times.stop_s:g} 0 2n uic\nwrdata {OUTPUT} {' '.join(PROBES)}"
+    control = f"tran 1n {times.stop_s:g} 0 2n\nwrdata {OUTPUT} {' '.join(PROBES)}"
     return bench_deck(
         corner,
-        f"padripple start-up with trim_search acting, corner {corner.name}",
+        f"padripple regulating from its operating point with trim_search acting, corner {corner.name}",
         supply,
         load,
         POWER_ON_CODE,
         True,
         control,
         extra,
-        nodeset=False,
         pins="\n".join(pins),
     )
 

@@ -21,13 +21,14 @@ Block diagram
     VIN ─┬───────────┬──────────────────────────────┬──────────────────┐
          │           │ VIN/3, DC coupled            │                  │
       [bias]──ib──>[feedforward_amp]──ffo──┐        │             [pass_stage]
-         │           ^ FF_EN               v (-)    │                  │ pfet_01v8
-         │           │         [summing_amp + trim_bank]─────pg────────┤
-         └──ib──>[error_amp]──ea_out──>(+)     ^ TRIM[3:0]             ├── VOUT
+      ^ EN │ run     ^ FF_EN               v (-)    │                  │ pfet_01v8
+         │ │         │         [summing_amp + trim_bank]─────pg────────┤ pull-up until run
+         │ └──>[soft_start]──ramp──┐     ^ TRIM[3:0]                   │
+         └──ib──>[error_amp]──ea_out──>(+)                             ├── VOUT
      VREF 0.6 V ──>│     ^ vfb ────────────────────────────────────────┘   (divider of 2)
 
 The feed-forward amplifier, the summing amplifier and the trim bank form one drawn, matched
-core (ffrc_core). Bias, error amplifier and pass stage are schematic views.
+core (ffrc_core). Bias, soft start, error amplifier and pass stage are schematic views.
 
 Pins
 ----
@@ -41,6 +42,7 @@ VREF       input      0.6 V               reference, through the SoC's own sourc
 VOUT       output     1.2 V, 0 to 10 mA   regulated output, 1 uF with 50 mOhm ESR off chip
 TRIM[3:0]  input      CMOS on VIN         static trim code of the summing gain, default 8
 FF_EN      input      CMOS on VIN         feed-forward path on when high
+EN         input      CMOS on VIN         regulator on when high, shutdown when low
 =========  =========  ==================  ==================================================
 
 Electrical characteristics
@@ -69,6 +71,54 @@ holds down to DC.
 The trim corrects the magnitude of the cancelling path only. What is left at the trimmed code is
 the phase error of the path and the supply coupling of the amplifiers themselves, which is why
 the rejection at the trimmed code differs between corners.
+
+Enable and shutdown
+-------------------
+
+EN is a CMOS input on VIN, buffered by two inverters in the bias block. With EN low the bias
+core is stopped (nb held at VSS, and the start-up stack opened at VIN with sx held at VSS, so
+the injector cannot turn on), pg is pulled to VIN, the VIN/3 divider and R_f's summing end are
+opened, the soft start's reference current is switched off, and VOUT is discharged through about
+1 kOhm. The table gives the shutdown figures at no load (shutdown bench, @@NETLIST@@).
+
+==========================================  ==========  =========  =========  =========
+Figure                                      Limit       tt         slow       fast
+==========================================  ==========  =========  =========  =========
+VIN current with EN low, VOUT discharged    1 uA        @@standby_current@@
+Time from EN falling to VOUT below 0.1 V    5 ms        @@shutdown_discharge@@
+==========================================  ==========  =========  =========  =========
+
+Soft start
+----------
+
+When EN rises, or VIN comes up with EN tied to it, pg's pull-up in the pass stage stays on until
+run rises. run is EN and a ready flag taken from a replica of one amplifier sink on the filtered
+bias gate, compared with an eighth of the bias mirror's current, so the pass device cannot
+conduct before the amplifiers are biased. At run the soft start releases a ramp: a small
+amplifier forces VREF across 600 kOhm of poly resistor, and an eighth of that 1 uA charges
+9.6 pF of MIM. The error amplifier has a third input on the ramp beside its VREF input and
+follows the lower of the two, and the ramp is clamped 0.5 to 0.8 V above VREF, where that input
+is off and adds no offset. The error amplifier's mirror has a level shift so that its inputs work
+from 0 V, and while the ramp runs a start clamp with a std-Vt pair sinks current from the summing
+node if vfb gets ahead of the ramp, because below vfb of about 0.35 V the error amplifier's
+output cannot rise far enough to hold the pass device off. The clamp's tail is cut once the ramp
+is past about 0.6 V.
+
+VOUT rises at about 25 mV/us, so the 1 uF draws 20 to 30 mA. The table gives the figures of the
+enable, inrush and whole benches (@@NETLIST@@).
+
+=================================================  ==========  =========  =========  =========
+Figure                                             Limit       tt         slow       fast
+=================================================  ==========  =========  =========  =========
+Peak VIN current, no load, VIN ramp of 1 us        40 mA       @@inrush_supply_1u@@
+Peak VIN current, no load, VIN ramp of 1 ms        40 mA       @@inrush_supply_1m@@
+Peak VIN current, no load, EN rising               40 mA       @@inrush_enable@@
+Time from EN rising to VOUT within 1 %, 10 mA      200 us      @@enable_startup@@
+Time from VIN at 1.62 V to VOUT within 1 %, 10 mA  100 us      @@startup@@
+=================================================  ==========  =========  =========  =========
+
+Before the soft start, a 10 us supply ramp at no load drew 177 mA at tt, 108 mA at slow and
+171 mA at fast into the output capacitor (extracted core).
 
 Trim
 ----
@@ -116,7 +166,7 @@ Typical curves
 --------------
 
 Every curve is simulated on the extracted core at 10 mA unless the caption says otherwise, with
-the code trimmed at tt (8), and drawn by ``make plots`` (doc/plots/make_plots.py). The runs are
+the code trimmed at tt (7), and drawn by ``make plots`` (doc/plots/make_plots.py). The runs are
 the trim, loop and step benches of signoff/padripple.toml and the decks of
 sweeps/datasheet.toml, each through ``signoff sim``.
 
@@ -139,7 +189,7 @@ sweeps/datasheet.toml, each through ``signoff sim``.
 
 .. figure:: plots/psrr_load_tt.png
 
-   Rejection at 1 MHz against load at tt (load_psrr deck). The lowest is 75.7 dB at 5 mA.
+   Rejection at 1 MHz against load at tt, code 7 (load_psrr deck). The lowest is 64.0 dB at 10 mA.
 
 .. figure:: plots/loop_tt.png
 
@@ -148,26 +198,27 @@ sweeps/datasheet.toml, each through ``signoff sim``.
 .. figure:: plots/load_step_tt.png
 
    VOUT for a load step of 0.1 to 10 mA and back with 1 us edges, tt (step bench). The dip is
-   2.2 mV.
+   2.3 mV.
 
 .. figure:: plots/line_step_tt.png
 
    VOUT for VIN stepping from 1.62 to 1.98 V in 1 us and back, tt (line_step deck). The peak
-   deviation is 0.29 mV.
+   deviation is 0.44 mV.
 
 .. figure:: plots/startup_tt.png
 
-   Start-up as VIN ramps from 0 to 1.8 V in 20 us into 120 Ohm, tt (startup deck). VOUT settles
-   within 1 % 6.4 us after VIN passes 1.62 V, with 2.6 mV of overshoot and 160 mA of peak
-   supply current into the output capacitor.
+   Start-up as VIN ramps from 0 to 1.8 V in 20 us into 120 Ohm, tt (startup deck), with the VIN
+   current below. VOUT settles within 1 % 72.1 us after VIN passes 1.62 V, with no overshoot,
+   and the supply current peaks at 32.2 mA, of which the load takes up to 10 mA. The short
+   spike near 75 us is the start clamp's tail being cut.
 
 .. figure:: plots/noise_tt.png
 
    Output noise density with the feed-forward path on and off, tt (noise deck). This is an
    estimate from the small-signal .noise analysis, since ngspice has no periodic noise analysis
    and its devices are silent in a transient. The kit's poly resistors were checked to make the
-   thermal noise of 4kTR (resistor_noise deck, within 0.01 %). The density is 393, 107 and
-   92 nV/rtHz at 1 kHz, 100 kHz and 1 MHz, and 48 uV from 10 Hz to 100 kHz, the same with the
+   thermal noise of 4kTR (resistor_noise deck, within 0.01 %). The density is 429, 114 and
+   99 nV/rtHz at 1 kHz, 100 kHz and 1 MHz, and 52 uV from 10 Hz to 100 kHz, the same with the
    path off, because the path adds no noise of its own worth counting at the output. The
    curve includes the 10 kOhm that feeds VREF in the testbench.
 
