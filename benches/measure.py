@@ -99,11 +99,13 @@ def _group_widths(is_scale, start, remaining):
     return splits
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, repeated_times=False):
     """Read a wrdata file of len(names) vectors and return (scale, {name: array}).
 
     The scale must be strictly increasing (time or frequency). Complex
-    vectors come back as complex arrays.
+    vectors come back as complex arrays. With repeated_times, a time point
+    written twice in a row, as ngspice does where logic events fall on one
+    step, keeps its last row; a scale that goes back is still refused.
     """
     if isinstance(names, str):
         raise MeasureError("names must be a list of vector names, not one string")
@@ -150,6 +152,12 @@ def read_wrdata(path, names):
             f"{path}: {table.shape[1]} columns {problem} {len(names)} vectors "
             "written as 'x value' or 'x re im'"
         )
+    if repeated_times:
+        keep = np.append(np.diff(scale) != 0, True)
+        table = table[keep]
+        scale = table[:, 0]
+        if len(scale) < 2:
+            raise MeasureError(f"{path}: a single time point, at least 2 are needed")
     steps = np.diff(scale)
     if np.any(steps <= 0):
         index = int(np.flatnonzero(steps <= 0)[0])

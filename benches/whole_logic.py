@@ -297,7 +297,8 @@ def main():
         _, _, ac_rejection = search_rejection(corner, note, at_corner=True)
         vvp = build_logic(corner.directory)
         run_ngspice(corner, "transient", transient_deck(corner, vvp, times), [OUTPUT])
-        t, vectors = measure.read_wrdata(corner.directory / OUTPUT, PROBES)
+        # trim_search's events can write one time point twice
+        t, vectors = measure.read_wrdata(corner.directory / OUTPUT, PROBES, repeated_times=True)
         figures = logic_figures(t, vectors, vdd, times, ac_rejection)
         lines = [figure(name, value) for name, value in figures.items()]
     except (SimulationError, measure.MeasureError) as err:

@@ -79,13 +79,13 @@ EN is a CMOS input on VIN, buffered by two inverters in the bias block. With EN 
 core is stopped (nb held at VSS, and the start-up stack opened at VIN with sx held at VSS, so
 the injector cannot turn on), pg is pulled to VIN, the VIN/3 divider and R_f's summing end are
 opened, the soft start's reference current is switched off, and VOUT is discharged through about
-1 kOhm. The table gives the shutdown figures at no load (shutdown bench, @@NETLIST@@).
+1 kOhm. The table gives the shutdown figures at no load (shutdown bench, last CI run, extracted core).
 
 ==========================================  ==========  =========  =========  =========
 Figure                                      Limit       tt         slow       fast
 ==========================================  ==========  =========  =========  =========
-VIN current with EN low, VOUT discharged    1 uA        @@standby_current@@
-Time from EN falling to VOUT below 0.1 V    5 ms        @@shutdown_discharge@@
+VIN current with EN low, VOUT discharged    1 uA        0.003 uA   0.0007 uA  0.49 uA
+Time from EN falling to VOUT below 0.1 V    5 ms        2.93 ms    3.32 ms    2.67 ms
 ==========================================  ==========  =========  =========  =========
 
 Soft start
@@ -105,16 +105,16 @@ output cannot rise far enough to hold the pass device off. The clamp's tail is c
 is past about 0.6 V.
 
 VOUT rises at about 25 mV/us, so the 1 uF draws 20 to 30 mA. The table gives the figures of the
-enable, inrush and whole benches (@@NETLIST@@).
+enable, inrush and whole benches (last CI run, extracted core).
 
 =================================================  ==========  =========  =========  =========
 Figure                                             Limit       tt         slow       fast
 =================================================  ==========  =========  =========  =========
-Peak VIN current, no load, VIN ramp of 1 us        40 mA       @@inrush_supply_1u@@
-Peak VIN current, no load, VIN ramp of 1 ms        40 mA       @@inrush_supply_1m@@
-Peak VIN current, no load, EN rising               40 mA       @@inrush_enable@@
-Time from EN rising to VOUT within 1 %, 10 mA      200 us      @@enable_startup@@
-Time from VIN at 1.62 V to VOUT within 1 %, 10 mA  100 us      @@startup@@
+Peak VIN current, no load, VIN ramp of 1 us        40 mA       24.5 mA    20.5 mA    31.7 mA
+Peak VIN current, no load, VIN ramp of 1 ms        40 mA       17.8 mA    19.6 mA    13.6 mA
+Peak VIN current, no load, EN rising               40 mA       24.5 mA    20.5 mA    31.7 mA
+Time from EN rising to VOUT within 1 %, 10 mA      200 us      74.9 us    86.3 us    64.4 us
+Time from VIN at 1.62 V to VOUT within 1 %, 10 mA  100 us      72.0 us    84.1 us    59.7 us
 =================================================  ==========  =========  =========  =========
 
 Before the soft start, a 10 us supply ramp at no load drew 177 mA at tt, 108 mA at slow and
@@ -150,16 +150,18 @@ The search is limited by the regulator's own output noise, about 92 nV/rtHz at 1
 an estimate). With the production parameters (64 windows of 128 us a code, about 135 ms for the
 whole search at a 60 mV test ripple) the logic testbench keeps the chosen code within 0.5 dB of
 the model's best. In the whole-circuit transient at reduced counts, with a 10 mV test ripple,
-trim_search chose codes 8, 13 and 10 at tt, slow and fast, which are the best codes of an AC
-sweep at the same corner, and left 79.4, 65.5 and 82.1 dB of rejection at 1 MHz (whole_logic
-bench, extracted core).
+trim_search chose codes 7, 11 and 11 at tt, slow and fast, which are the best codes of an AC
+sweep at the same corner, and left 63.6, 65.4 and 64.5 dB of rejection at 1 MHz (whole_logic
+bench, extracted core, CI run of commit af9e3c2, tt read again as the README says).
 
 FF_EN
 -----
 
 With FF_EN low, the feed-forward amplifier's sense gate is switched to its fixed level, so ffo
 holds its DC value and carries no ripple. padripple then works as a plain PMOS regulator: the DC
-output is unchanged within 10.9 mV at worst over codes 0, 8 and 15, 0 to 10 mA and the input range (modes bench, extracted core), and rejection at 1 MHz falls to about 43 dB at 10 mA (trim bench at tt, extracted core), against 79 dB with the path on.
+output is unchanged within 18.2 mV at worst over codes 0, 8 and 15, 0 to 10 mA and the input range
+(modes bench, extracted core), and rejection at 1 MHz falls to about 43 dB at 10 mA (trim bench at
+tt, extracted core), against 64 dB with the path on.
 FF_EN is for tests and for systems whose rail is quiet.
 
 Typical curves
@@ -220,15 +222,17 @@ sweeps/datasheet.toml, each through ``signoff sim``.
    thermal noise of 4kTR (resistor_noise deck, within 0.01 %). The density is 429, 114 and
    99 nV/rtHz at 1 kHz, 100 kHz and 1 MHz, and 52 uV from 10 Hz to 100 kHz, the same with the
    path off, because the path adds no noise of its own worth counting at the output. The
-   curve includes the 10 kOhm that feeds VREF in the testbench.
+   curve includes the 10 kOhm that feeds VREF in the testbench. It was 48 uV before the error
+   amplifier's mirror gained its level shift, whose 2 uA source and sink add to the mirror's
+   own noise (plots run of ``make plots``, extracted core).
 
 Layout
 ------
 
 .. image:: plots/ffrc_core.png
 
-The drawn core (feed-forward amplifier, summing amplifier and trim bank) measures 201.4 x
-144.6 um (29,111 um2). It is clean in Magic's and KLayout's DRC and matches its schematic in
+The drawn core (feed-forward amplifier, summing amplifier and trim bank, with the two shutdown
+switches) measures 201.4 x 145.4 um (29,272 um2). It is clean in Magic's and KLayout's DRC and matches its schematic in
 netgen (``signoff run signoff/ffrc_core.toml``). The input pairs and the sense divider are
 common-centroid, and R_f, R_ff and the bank share one resistor array.
 

@@ -365,3 +365,12 @@ meant to give 60 nA. The narrow copy gave 140 nA, so done never rose and the sta
 stayed on (plain ngspice operating point, tt). The detector now compares a 0.42/4 nfet on the
 ramp itself with that 140 nA, which also gives done at 0.5 to 0.7 V of ramp rather than at the
 clamp, some 60 us earlier when slow.
+
+Time point written twice by ngspice
+-----------------------------------
+
+The whole_logic bench failed at slow in one CI run and at tt in the next with "scale is not
+strictly increasing": ngspice wrote one time point twice where trim_search's events fell on a
+step, first at wrdata's eight digits and then, with twelve digits, still twice. The bench now
+reads its waveform keeping the last row of a repeated time point, and still refuses a time that
+goes back. Read that way, the failing tt waveform gives code 7, 63.6 dB and a loss of 0.35 dB.

@@ -522,3 +522,21 @@ def test_time_mean_of_sine_on_level_and_of_a_line():
 def test_time_mean_rejects_bad_window(start, stop):
     with pytest.raises(MeasureError):
         time_mean(_steps(), np.ones(_steps().size), start, stop)
+
+
+# read_wrdata with repeated time points
+
+def test_repeated_time_keeps_the_last_row():
+    scale, vectors = read_wrdata(CASES / "tran_repeated.txt", ["v(a)"], repeated_times=True)
+    assert list(scale) == [0.0, 1e-9, 2e-9]
+    assert list(vectors["v(a)"]) == [1.0, 3.0, 4.0]
+
+
+def test_repeated_time_refused_by_default():
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        read_wrdata(CASES / "tran_repeated.txt", ["v(a)"])
+
+
+def test_time_going_back_refused_even_with_repeats_allowed():
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        read_wrdata(CASES / "tran_backwards.txt", ["v(a)"], repeated_times=True)

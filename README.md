@@ -38,49 +38,75 @@ follows the lower of VREF and the ramp, so VOUT rises in about 60 us and the 1 u
 ## Results
 
 ffrc_core is drawn (layout/ffrc_core.tcl), and every bench simulates its extraction with
-capacitance. Bias, error amplifier and pass stage stay schematic. The extracted figures come from
-`signoff run signoff/padripple.toml` in a fresh clone under `.ci/run`. The schematic figures in
-parentheses come from `signoff run --only spec` on a copy of the same configuration whose ffrc_core
-has no layout key, so that build/ffrc_core.spice is simulated. signoff's own table calls every
-row "schematic", because three of the four blocks are.
+capacitance. Bias, soft start, error amplifier and pass stage stay schematic. The figures come
+from `signoff run signoff/padripple.toml` in a fresh clone under `.ci/run` of commit 84e7a6f,
+extracted core. The figures in parentheses are those of the CI run before EN and the soft start
+went in (commit 123dc12, extracted core), to show what moved. signoff's own table calls every
+row "schematic", because four of the five blocks are.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Rejection at 1 MHz, 10 mA, whole-circuit transient (dB) | at least 40 | 79.1 (60.9) | 57.0 (54.5) | 81.6 (62.4) |
-| Start-up time (us) | at most 100 | 7.0 (7.1) | 11.8 (11.9) | 5.9 (6.0) |
-| Rejection at 1 MHz, 10 mA, trimmed code, AC (dB) | at least 40 | 79.1 (60.9) | 57.0 (54.5) | 81.5 (62.4) |
-| Trimmed code | | 8 (5) | 7 (3) | 10 (7) |
-| Rejection at 1 MHz, 10 mismatch samples each trimmed (dB) | at least 40 | 73.9 to 87.3 (60.6 to 61.4) | | |
-| Trimmed code over those samples | | 6 to 9 (2 to 7) | | |
-| Worst rejection 10 Hz to 1 MHz (dB) | at least 40 | 63.3 (59.5) | 53.2 (51.2) | 64.3 (60.3) |
-| Improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 35.9 (17.4) | | |
-| Rejection at 10 MHz, stretch (dB) | at least 30 | 54.3 (53.1) | 54.6 (53.6) | 55.0 (53.9) |
-| Dropout at 10 mA (mV) | at most 300, slow | | 84.9 (84.9) | |
-| Output error, no trim (mV) | at most 30 | 7.4 (7.4) | 9.3 (9.3) | 7.0 (7.0) |
-| Output error, worst of 30 mismatch samples (mV) | at most 30 | 13.9 (12.9) | 16.2 (15.2) | 13.1 (12.1) |
-| Output error with FF_EN low, codes 0, 8, 15 (mV) | at most 30 | 8.9 (8.9) | 10.9 (10.9) | 8.5 (8.5) |
-| DC shift of VOUT over the 16 codes (mV) | at most 3, own limit | 0.42 (0.42) | 0.61 (0.61) | 1.23 (1.23) |
-| Phase margin at 10 mA / 0 mA (deg) | at least 45 | 64.7 / 90.0 (65.8 / 90.0) | 57.5 / 90.0 (59.7 / 90.0) | 69.0 / 90.0 (69.2 / 90.0) |
-| Phase margin at codes 0 and 15, worst (deg) | at least 45 | 59.2 (60.8) | 51.3 (53.9) | 64.0 (64.6) |
-| Load step dip, 0.1 to 10 mA in 1 us (mV) | at most 60 | 2.2 (2.2) | 2.1 (2.1) | 2.8 (2.7) |
-| Quiescent current at no load (uA) | at most 200, tt | 179 (179) | | |
-| Summing amplifier phase margin, worst of 0 and 10 mA (deg) | at least 45 | 83.3 (88.6) | 83.9 (88.5) | 85.3 (91.6) |
-| Same at codes 0 and 15, worst (deg) | at least 45 | 81.0 (86.8) | 81.5 (86.6) | 82.0 (89.1) |
+| Rejection at 1 MHz, 10 mA, whole-circuit transient (dB) | at least 40 | 64.2 (79.1) | 59.6 (57.0) | 63.9 (81.6) |
+| Start-up time from VIN at 1.62 V (us) | at most 100 | 72.0 (7.0) | 84.1 (11.8) | 59.7 (5.9) |
+| Rejection at 1 MHz, 10 mA, trimmed code, AC (dB) | at least 40 | 64.0 (79.1) | 59.4 (57.0) | 63.8 (81.5) |
+| Trimmed code | | 7 (8) | 7 (7) | 10 (10) |
+| Rejection at 1 MHz, 10 mismatch samples each trimmed (dB) | at least 40 | 62.6 to 65.2 (73.9 to 87.3) | | |
+| Trimmed code over those samples | | 6 to 10 (6 to 9) | | |
+| Worst rejection 10 Hz to 1 MHz (dB) | at least 40 | 59.3 (63.3) | 53.9 (53.2) | 58.9 (64.3) |
+| Improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 21.4 (35.9) | | |
+| Rejection at 10 MHz, stretch (dB) | at least 30 | 55.5 (54.3) | 55.8 (54.6) | 56.4 (55.0) |
+| Dropout at 10 mA (mV) | at most 300, slow | | 78.7 (84.9) | |
+| Output error, no trim (mV) | at most 30 | 12.3 (7.4) | 10.4 (9.3) | 16.0 (7.0) |
+| Output error, worst of 30 mismatch samples (mV) | at most 30 | 18.9 (13.9) | 17.0 (16.2) | 22.7 (13.1) |
+| Output error with FF_EN low, codes 0, 8, 15 (mV) | at most 30 | 13.7 (8.9) | 11.9 (10.9) | 18.2 (8.5) |
+| DC shift of VOUT over the 16 codes (mV) | at most 3, own limit | 0.43 (0.42) | 0.61 (0.61) | 1.22 (1.23) |
+| Phase margin at 10 mA / 0 mA (deg) | at least 45 | 63.5 / 90.0 (64.7 / 90.0) | 57.4 / 90.0 (57.5 / 90.0) | 66.7 / 90.0 (69.0 / 90.0) |
+| Phase margin at codes 0 and 15, worst (deg) | at least 45 | 58.5 (59.2) | 51.5 (51.3) | 62.0 (64.0) |
+| Load step dip, 0.1 to 10 mA in 1 us (mV) | at most 60 | 2.2 (2.2) | 2.1 (2.1) | 2.8 (2.8) |
+| Quiescent current at no load (uA) | at most 200, tt | 185.6 (179) | | |
+| Summing amplifier phase margin, worst of 0 and 10 mA (deg) | at least 45 | 83.7 (83.3) | 84.3 (83.9) | 85.2 (85.3) |
+| Same at codes 0 and 15, worst (deg) | at least 45 | 81.1 (81.0) | 81.7 (81.5) | 81.9 (82.0) |
 | Bias current after a 1 us and 1 ms ramp, over its operating point | at least 0.95 | 0.9999 | 0.9999 | 1.0000 |
 | Pass device leakage, gate 0.25 V below VIN (uA) | at most 1, fast | | | 0.18 |
 
-The lead capacitor and R_ff0 were chosen on the extracted core, which is why the schematic
-figures sit lower and trim to lower codes (doc/failures.rst, "Lead capacitor on the extracted
-core").
+The start-up time is now the soft start's, about 60 to 85 us, and the rows that moved by more
+than 3 dB or 10 % did so for two reasons. The rejection at tt and fast lost the deep null that
+the lead capacitor had found on the old core (79 to 82 dB): the core's two new switches and the
+error amplifier's level shift moved the cancelling path's phase, and the trim's 4 % steps now
+leave 64 dB. The output error grew by 2 to 9 mV, because the level shift between the error
+amplifier's mirror gate and d1 gives its two mirror devices different drain voltages
+(doc/failures.rst, "Soft start below the error amplifier's input range"). Every row still holds
+with room.
 
-At the crossings, with the code still trimmed at 27 C and 1.8 V, rejection at 1 MHz is 64.6 dB
-at ss, 1.98 V, -20 C and 69.5 dB at ff, 1.62 V, 85 C (worst in band 57.8 and 60.3 dB), from
+### Enable, shutdown and soft start
+
+Project rows in signoff/padripple.toml, from the same CI run (extracted core).
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| VIN current with EN low, VOUT discharged (uA) | at most 1 | 0.003 | 0.0007 | 0.49 |
+| EN falling to VOUT below 0.1 V, no load (ms) | at most 5 | 2.93 | 3.32 | 2.67 |
+| EN rising to VOUT within 1 %, 10 mA (us) | at most 200 | 74.9 | 86.3 | 64.4 |
+| Peak VIN current, no load, VIN ramp of 1 us (mA) | at most 40 | 24.5 | 20.5 | 31.7 |
+| Peak VIN current, no load, VIN ramp of 1 ms (mA) | at most 40 | 17.8 | 19.6 | 13.6 |
+| Peak VIN current, no load, EN rising (mA) | at most 40 | 24.5 | 20.5 | 31.7 |
+| Bias current after EN rises 20 us after a 1 us ramp, over its operating point | at least 0.95 | 0.9999 | 0.9999 | 1.0000 |
+| Start guard released at the end of every start case (flag) | 1 | 1 | 1 | 1 |
+
+Before the soft start, a 10 us supply ramp at no load drew 177 mA of inrush at tt, 108 mA at slow
+and 171 mA at fast (extracted core). The planted faults divider_switch_missing (the VIN/3
+divider's switch left out, 2.96 uA of standby at tt) and soft_start_no_cap (the ramp capacitor
+left out, 182 mA of inrush at tt) are caught by the standby and inrush rows.
+
+At the crossings, with the code still trimmed at 27 C and 1.8 V, rejection at 1 MHz is 59.3 dB
+at ss, 1.98 V, -20 C and 64.5 dB at ff, 1.62 V, 85 C (worst in band 57.7 and 56.0 dB), from
 `signoff run signoff/crossings.toml` on the extracted core. Each block's shortest benches at five
-more crossings are in doc/crossings.rst, made outside CI by `make crossings`.
+more crossings are in doc/crossings.rst, made outside CI by `make crossings` before EN and the
+soft start went in; it has not been run again since.
 
-The drawn core measures 201.4 x 144.6 um (29,111 um2). In `signoff run signoff/ffrc_core.toml`
+The drawn core measures 201.4 x 145.4 um (29,272 um2). In `signoff run signoff/ffrc_core.toml`
 it is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its summing
-amplifier closes the loop from ea_out to pg at 12.1 MHz (tt), 10.8 MHz (slow) and 11.8 MHz
+amplifier closes the loop from ea_out to pg at 12.0 MHz (tt), 10.7 MHz (slow) and 11.5 MHz
 (fast) into a stand-in pass gate (a 3.56 pF kit MIM with 10 kOhm), against the 10 MHz that the
 plan asks of it.
 
@@ -98,21 +124,20 @@ the two frequencies and the two simulators. The pass device's gm and gds follow 
 tabled from 0.1 to 10 mA in the same bench run, so the model also gives the load-step dip of the
 step bench's waveform (0.1 to 10 mA in 1 us), judged by its ratio to the transistors' dip.
 
-The figures below come from the model bench on the schematic
-(`signoff sim signoff/padripple.toml model --corner CORNER --schematic`), because the core's
-layout was being redrawn. Both simulators give the same figure to the printed digit.
+The figures below come from the model bench in the same CI run, extracted core. Both simulators
+give the same figure to the printed digit.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Trimmed code | | 4 | 3 | 7 |
-| Rejection at 1 MHz, model / transistors (dB) | | 73.95 / 73.93 | 59.59 / 59.59 | 67.66 / 67.66 |
-| Model against transistors at 1 MHz, psrr_error_db (dB) | at most 3 | 0.01 | 0.01 | 0.01 |
-| Rejection at 100 kHz, model / transistors (dB) | | 56.99 / 57.35 | 52.37 / 52.12 | 57.07 / 57.52 |
-| Rejection at 3 MHz, model / transistors (dB) | | 47.44 / 47.07 | 48.78 / 48.17 | 48.28 / 48.00 |
-| Model against transistors at 100 kHz and 3 MHz, psrr_judged_error_db (dB) | at most 3 | 0.37 | 0.61 | 0.45 |
-| Model improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 31.0 | | |
-| Load-step dip, model / transistors (mV) | | 2.46 / 2.33 | 2.35 / 2.20 | 2.76 / 2.78 |
-| Dip ratio, model over transistors | 0.75 to 1.25 | 1.05 | 1.07 | 0.99 |
+| Trimmed code | | 7 | 7 | 10 |
+| Rejection at 1 MHz, model / transistors (dB) | | 63.94 / 63.96 | 59.41 / 59.42 | 63.80 / 63.83 |
+| Model against transistors at 1 MHz, psrr_error_db (dB) | at most 3 | 0.02 | 0.02 | 0.03 |
+| Rejection at 100 kHz, model / transistors (dB) | | 57.91 / 59.56 | 53.02 / 54.16 | 58.83 / 59.34 |
+| Rejection at 3 MHz, model / transistors (dB) | | 45.07 / 44.93 | 45.24 / 45.56 | 46.43 / 46.04 |
+| Model against transistors at 100 kHz and 3 MHz, psrr_judged_error_db (dB) | at most 3 | 1.65 | 1.14 | 0.51 |
+| Model improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 21.4 | | |
+| Load-step dip, model / transistors (mV) | | 2.38 / 2.28 | 2.24 / 2.12 | 2.66 / 2.69 |
+| Dip ratio, model over transistors | 0.75 to 1.25 | 1.05 | 1.05 | 0.99 |
 
 Two parts of the model need more than one pole or one operating point. The error amplifier's
 divider and VIN paths share four poles, fitted together to its block sweeps from 10 kHz to
@@ -140,17 +165,21 @@ logic and flow benches in the same CI run, on the RTL and on the routed netlist.
 The whole_logic bench runs the whole regulator, with ffrc_core extracted, in ngspice with
 trim_search acting through d_cosim (Icarus) at reduced counts: 3 settling and 2 summed windows
 of one ripple period a code, a 16 MHz clock, a 10 mV test ripple, and a behavioural synchronous
-detector in the testbench. The figures come from the same CI run.
+detector in the testbench. It starts from the regulating operating point, since the soft start
+would put 130 us before the search and the whole bench covers start-up. The figures come from the
+CI run of commit af9e3c2. That run failed at tt only in reading its waveform, where ngspice wrote
+one time point twice (doc/failures.rst); the tt figures are those of the same waveform read again
+with the repeated point dropped.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Code chosen by trim_search | | 8 | 13 | 10 |
-| Best code of the 16-code AC sweep at the corner | | 8 | 13 | 10 |
-| Rejection at 1 MHz after the search, transient (dB) | at least 40 | 79.4 | 65.5 | 82.1 |
-| AC sweep's best less the rejection after the search (dB) | at most 1 | -0.37 | -0.38 | -0.56 |
+| Code chosen by trim_search | | 7 | 11 | 11 |
+| Best code of the 16-code AC sweep at the corner | | 7 | 11 | 11 |
+| Rejection at 1 MHz after the search, transient (dB) | at least 40 | 63.6 | 65.4 | 64.5 |
+| AC sweep's best less the rejection after the search (dB) | at most 1 | 0.35 | 0.50 | 0.38 |
 
-At slow the code differs from the production trim's 7, because this sweep runs at the corner's
-own supply and temperature (1.62 V, -20 C) and not at 27 C and 1.8 V.
+At slow and fast the code differs from the production trim's 7 and 10, because this sweep runs at
+the corner's own supply and temperature and not at 27 C and 1.8 V.
 
 ## Datasheet and curves
 
