@@ -17,11 +17,11 @@ TYPICAL = "tt"
 DASH = "—"
 
 # ffrc_core is simulated as the extraction of its layout in every bench of the whole regulator.
-# signoff's netlist column reads "schematic" for these rows because three of the four blocks are,
+# signoff's netlist column reads "schematic" for these rows because four of the five blocks are,
 # so the label is set here from the bench instead.
 WHOLE_REGULATOR = {
     "trim", "whole", "whole_logic", "loop", "sa_loop", "dc", "dropout", "step", "iq", "leak", "modes", "loop_code",
-    "sa_loop_code",
+    "sa_loop_code", "shutdown", "enable", "inrush",
 }
 OTHER_LABELS = {"start": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic"}
 
@@ -374,7 +374,7 @@ def render(corners, lines, waiting, command, finished, verdict, extracted, gener
         text += [
             "The netlist column says what was simulated. In every bench of the whole regulator, ffrc_core",
             "is the extraction of its drawn layout with capacitance, next to the schematics of the bias,",
-            "error amplifier and pass stage, so those rows read *extracted*. The start-up bench of the bias",
+            "soft start, error amplifier and pass stage, so those rows read *extracted*. The start-up bench of the bias",
             "simulates the bias schematic alone.",
             "",
         ]
