@@ -186,3 +186,4 @@ C {iopin.sym} -300 -320 0 0 {name=p563 lab=ib_ss}
 C {opin.sym} -300 -290 0 0 {name=p564 lab=enable}
 C {opin.sym} -300 -260 0 0 {name=p565 lab=shutdown}
 C {opin.sym} -300 -230 0 0 {name=p566 lab=run}
+T {NOR of rdy_n and shutdown: 1/0.15 and 0.5/0.15, static logic, smallest devices} 1160 1330 0 0 0.2 0.2 {}

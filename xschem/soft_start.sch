@@ -159,3 +159,4 @@ C {lab_pin.sym} 1480 100 0 0 {name=l501 lab=done}
 C {lab_pin.sym} 1520 130 0 1 {name=l502 lab=VSS}
 C {lab_pin.sym} 1520 100 0 1 {name=l503 lab=VSS}
 T {0.42/6 pull-up into an 8/8 gate, about 0.5 pF: done rises over about 1 us, so cutting the clamp's tail does not kick sum} 1540 80 0 0 0.2 0.2 {}
+T {MOS 1/0.5: a switch in the 0.5 uA tail; MOD 2/2 diode for the 1:10 sink; MDN 0.5/0.15 static} 340 1300 0 0 0.2 0.2 {}
