@@ -169,9 +169,14 @@ echo {DONE}
 """
 
 
+def echo_vout(label):
+    """Return control lines that echo VOUT of the operating point just solved under label."""
+    return f"let op_vout = v(VOUT)\necho op_vout {label} = $&op_vout"
+
+
 def op_check(label):
     """Return control lines that solve the operating point and echo VOUT under label."""
-    return f"op\nlet op_vout = v(VOUT)\necho op_vout {label} = $&op_vout"
+    return f"op\n{echo_vout(label)}"
 
 
 def check_regulation(stdout, labels):
@@ -229,18 +234,129 @@ def run_ngspice(corner, name, deck, outputs):
     return result.stdout
 
 
+# Warm start
+
+# Under the kit's ngspice mode every operating point starts cold, from the junctions' initial
+# values, and this regulator's cold operating point needs gmin stepping (some 1500 Newton
+# iterations, often falling through to true gmin stepping). A deck whose operating points share
+# one supply, temperature and load, and differ only in the code or FF_EN, starts instead from
+# every node's voltage at one such point, solved once and cold in a run of its own: given as
+# nodesets, those reach each point in about a dozen iterations. The nodes are whatever the
+# netlist has, so no block's inner names are written here. Nodesets only steer Newton's method;
+# every point is still solved to ngspice's tolerances and checked for regulation. Started that
+# close, Newton's method stops as soon as the default tolerances are met (reltol 1e-3, vntol
+# 1 uV), which left the trim bank's nodes 0.3 mV from the solution at fast and moved a bank gain
+# by 0.08 % (1.3e-5 at tt). With reltol 1e-4 and vntol 10 nV it takes an iteration more and
+# lands within 1e-7 of the cold path's answer, which gmin stepping leaves that close.
+
+WARM_TOLERANCE = "option reltol=1e-4 vntol=1e-8"
+
+
+def warm_start_name(at_corner=False):
+    """Return the name of the warm start's run and files, one for each place it is solved at."""
+    return "warm_start_corner" if at_corner else "warm_start_search"
+
+
+def warm_start_deck(corner, at_corner=False):
+    """Return the deck that solves the operating point at code 8, FF_EN high and 10 mA and writes every node's voltage.
+
+    It runs at 27 C and 1.8 V as the search does, or with at_corner at the corner's own supply and temperature.
+    """
+    steps = [] if at_corner else [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
+    where = "the corner's supply and temperature" if at_corner else f"{SEARCH_TEMP} C and {SEARCH_VDD} V"
+    # written before echo_vout adds its own vector to the plot
+    steps += ["op", "set filetype=ascii", f"write {warm_start_name(at_corner)}.raw all", echo_vout("warm_start")]
+    return bench_deck(
+        corner,
+        f"padripple warm start at {where}, code {POWER_ON_CODE}, {LOAD_A * 1e3:g} mA",
+        "vsupply supply 0 dc {vdd} ac 1",
+        f"iload VOUT VSS {LOAD_A:g}",
+        POWER_ON_CODE,
+        True,
+        "\n".join(steps),
+    )
+
+
+def read_operating_point(path):
+    """Return {node: voltage} from an ngspice ASCII raw file of one operating point.
+
+    Branch currents and the devices' own inner nodes (names with #) are left out.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise measure.MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise measure.MeasureError(f"{path}: cannot read ({err})") from None
+    header = {}
+    for line in lines:
+        if line.startswith("Variables:") or line.startswith("Values:"):
+            break
+        name, _, value = line.partition(":")
+        header[name.strip()] = value.strip()
+    else:
+        raise measure.MeasureError(f"{path}: not an ngspice raw file")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError(f"{path}: no variable or point count") from None
+    if points != 1 or header.get("Flags") != "real" or count < 1:
+        raise measure.MeasureError(f"{path}: not one real operating point ({points} points, {header.get('Flags')!r})")
+    try:
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:", start)
+    except ValueError:
+        raise measure.MeasureError(f"{path}: no Variables or Values section") from None
+    variables = [line.split() for line in lines[start:values_at]]
+    fields = " ".join(lines[values_at + 1 :]).split()
+    if len(variables) != count or any(len(entry) != 3 for entry in variables) or len(fields) != count + 1:
+        raise measure.MeasureError(f"{path}: {len(variables)} variables and {len(fields)} fields for {count}")
+    voltages = {}
+    for (_, name, kind), text in zip(variables, fields[1:]):
+        try:
+            value = float(text)
+        except ValueError:
+            raise measure.MeasureError(f"{path}: {name} reads {text!r}") from None
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{path}: {name} is {value}")
+        if kind != "voltage" or "#" in name:
+            continue
+        if not (name.startswith("v(") and name.endswith(")")):
+            raise measure.MeasureError(f"{path}: voltage named {name!r}")
+        voltages[name[2:-1]] = value
+    if not voltages:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    """Return .nodeset lines that start every node in voltages at its value."""
+    return "\n".join(f".nodeset v({node})={value:.12g}" for node, value in voltages.items())
+
+
+def warm_start(corner, at_corner=False):
+    """Solve the warm start point (see warm_start_deck) and return its nodeset lines."""
+    name = warm_start_name(at_corner)
+    stdout = run_ngspice(corner, name, warm_start_deck(corner, at_corner), [f"{name}.raw"])
+    check_regulation(stdout, ["warm_start"])
+    return nodeset_lines(read_operating_point(corner.directory / f"{name}.raw"))
+
+
 # Trim code search
 
 def search_file(code):
     return f"search_{code:02d}.txt"
 
 
-def search_deck(corner, at_corner=False):
+def search_deck(corner, at_corner=False, nodesets=None):
     """Return the deck that sweeps every trim code at 1 MHz, at 27 C and 1.8 V whatever the corner.
 
-    With at_corner, the sweep runs at the corner's own supply and temperature.
+    With at_corner, the sweep runs at the corner's own supply and temperature. nodesets (from
+    warm_start at the same place) replace the bias core's nodeset.
     """
-    steps = [] if at_corner else [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
+    steps = [WARM_TOLERANCE] if nodesets else []
+    steps += [] if at_corner else [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
     where = "the corner's supply and temperature" if at_corner else f"{SEARCH_TEMP} C and {SEARCH_VDD} V"
     for code in measure.CODES:
         steps += [
@@ -258,6 +374,8 @@ def search_deck(corner, at_corner=False):
         POWER_ON_CODE,
         True,
         "\n".join(steps),
+        extra=nodesets or "",
+        nodeset=nodesets is None,
     )
 
 
@@ -278,7 +396,7 @@ def search_code(corner, report, at_corner=False):
 
 def search_rejection(corner, report, at_corner=False):
     """Run the search and return (code, at_end, {code: rejection in dB})."""
-    deck = search_deck(corner, at_corner)
+    deck = search_deck(corner, at_corner, warm_start(corner, at_corner))
     stdout = run_ngspice(corner, "search", deck, [search_file(code) for code in measure.CODES])
     check_regulation(stdout, [f"code{code}" for code in measure.CODES])
     rejection = read_search(corner.directory)

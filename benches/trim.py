@@ -10,6 +10,7 @@ from benches import measure  # noqa: E402
 from benches.search import (  # noqa: E402
     LOAD_A,
     RIPPLE_HZ,
+    WARM_TOLERANCE,
     SimulationError,
     bench_deck,
     check_regulation,
@@ -19,6 +20,7 @@ from benches.search import (  # noqa: E402
     pin_alters,
     run_ngspice,
     search_code,
+    warm_start,
 )
 
 SWEEP = "ac dec 40 10 10meg"
@@ -51,8 +53,9 @@ def op_labels():
     return [op_label(True), op_label(False)] + [f"bank{code}" for code in measure.CODES]
 
 
-def corner_deck(corner, code):
-    steps = []
+def corner_deck(corner, code, nodesets=None):
+    """Return the deck of rejection and bank gain at the corner; nodesets from warm_start(corner, at_corner=True)."""
+    steps = [WARM_TOLERANCE] if nodesets else []
     for ff_on in (True, False):
         steps += [
             pin_alters(ff_on=ff_on),
@@ -76,6 +79,8 @@ def corner_deck(corner, code):
         code,
         True,
         "\n".join(steps),
+        extra=nodesets or "",
+        nodeset=nodesets is None,
     )
 
 
@@ -145,7 +150,8 @@ def main():
         corner = corner_from_environment()
         code, at_end = search_code(corner, note)
         outputs = [ac_file(True), ac_file(False)] + [bank_file(bank_code) for bank_code in measure.CODES]
-        stdout = run_ngspice(corner, "corner", corner_deck(corner, code), outputs)
+        nodesets = warm_start(corner, at_corner=True)
+        stdout = run_ngspice(corner, "corner", corner_deck(corner, code, nodesets), outputs)
         check_regulation(stdout, op_labels())
         figures = {"trim_code": code, "trim_at_end": at_end}
         figures.update(rejection_figures(corner.directory))

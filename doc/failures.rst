@@ -374,3 +374,47 @@ strictly increasing": ngspice wrote one time point twice where trim_search's eve
 step, first at wrdata's eight digits and then, with twelve digits, still twice. The bench now
 reads its waveform keeping the last row of a repeated time point, and still refuses a time that
 goes back. Read that way, the failing tt waveform gives code 7, 63.6 dB and a loss of 0.35 dB.
+
+Cold operating points under the kit's ngspice mode
+--------------------------------------------------
+
+signoff writes the kit's ngspice mode (``set ngbehavior=hsa``) into .spiceinit, and in that mode
+ngspice solves every point of a dc sweep as a cold operating point, from the junctions' initial
+values, as it solves every ``op``. Newton's method does not reach this regulator's operating
+point from there, so every point went through gmin stepping (about 1500 iterations, often
+falling through to true gmin stepping). In CPU time at tt, slow and fast, the dc bench took 67,
+90 and 42 s, modes 353, 469 and 226 s, dropout (300 points) 524, 607 and 282 s, and trim (34
+operating points behind its AC sweeps) 138, 199 and 99 s (``signoff sim``, extracted core).
+
+Plain ngspice decks of the dc bench's operating point at tt showed where the cold start fails.
+With every node's solved voltage as a nodeset, Newton's method converged in 7 iterations.
+Leaving out the soft start's inner nodes brought gmin stepping back; leaving out the error
+amplifier's, the extracted core's, the pass stage's or the bias block's did not (7 to 23
+iterations). The block that Newton's method cannot find from the initial values is the soft
+start's reference loop, which holds x at VREF across its poly string. Smaller sets were not
+dependable: nb, pb and x alone converged in 45 iterations, but the same set with VIN and VREF
+added, or with the 15 nodes between the blocks added, went back to gmin stepping, and every
+node's voltage at no load did not start the operating points at 10 mA. So no fixed nodeset went
+in.
+
+The dc, modes and dropout benches now sweep in transients, each from one operating point. VIN
+ramps over 1.62 to 1.98 V in 50 ms at each load and is read from 2 ms before each ramp to 2 ms
+after it; at no load the output lags the line by about 0.16 ms, which moved ea_out by 0.6 mV in
+a 1 ms ramp and by 20 uV in a 50 ms one without the holds. The trim pins count through the 16
+codes, 800 us a code (at 400 us, the first code after the load fell to none read 20 uV low at
+fast). For the dropout VIN falls from 1.8 to 1.2 V in 600 ms at 10 mA. ngspice's step count, and
+so the run time, does not depend on a ramp's length, and each deck checks that its ramps covered
+the line, load and code it set. The trim search and the trim bench solve one operating point
+cold in a run of its own and give every node's voltage there as a nodeset to the decks whose
+operating points share its supply, temperature and load, with reltol 1e-4 and vntol 10 nV. At
+the default tolerances Newton's method, started that close, stopped 0.3 mV from the solution on
+the trim bank's nodes and moved a bank gain by 0.08 % at fast.
+
+Every figure of the four benches agrees with the old one to the printed digits at tt, slow and
+fast, except rf_current_ua at fast (5.0037 against 5.0036 uA) and the dropout, which reads 6, 16
+and 4 uV lower (61.823, 78.694 and 55.034 mV). A dc sweep on a 0.1 mV grid at slow gives
+78.693 mV, so the old 2 mV grid read 17 uV high. The CPU times are now 7, 9 and 7 s for dc, 34,
+37 and 28 s for modes, 6, 9 and 7 s for dropout and 58, 63 and 63 s for trim, and the dc
+bench's 30 mismatch samples at tt all solve, in 160 s of CPU for the 31 runs. Still cold: each
+transient's own operating point, the warm start's, and at fast the trim bench's two operating
+points with FF_EN low, which lie too far from the warm start.

@@ -150,6 +150,132 @@ def test_divider_is_20_in_series_over_16_in_parallel():
     assert whole.DIVIDER_DB == pytest.approx(50.1301, abs=1e-4)
 
 
+# Warm start
+
+def test_warm_start_deck_solves_and_writes_the_search_point():
+    deck = search.warm_start_deck(CORNER)
+    control = deck[deck.index(".control") :]
+    assert "option temp=27\nalter vsupply dc=1.8\nop\nset filetype=ascii\nwrite warm_start_search.raw all\n" in control
+    # VOUT is echoed after the write, so its vector is not taken for a node
+    assert control.index("write warm_start_search.raw") < control.index("echo op_vout warm_start = $&op_vout")
+    assert "iload VOUT VSS 0.01" in deck and "rup_trim3 supply TRIM3 1k" in deck and search.NODESET in deck
+    at_corner = search.warm_start_deck(CORNER, at_corner=True)
+    assert "option temp" not in at_corner and "alter vsupply" not in at_corner
+    assert "write warm_start_corner.raw all" in at_corner
+
+
+def test_decks_take_warm_start_nodesets_in_place_of_the_bias_nodeset():
+    nodesets = ".nodeset v(vout)=1.2\n.nodeset v(xdut.xreg.pg)=1.1"
+    for deck in (search.search_deck(CORNER, nodesets=nodesets), trim.corner_deck(CORNER, 8, nodesets)):
+        assert nodesets in deck and search.NODESET not in deck
+        assert deck.index(nodesets) < deck.index(".control")
+        # started warm, Newton's method is held to a tighter reltol before the first operating point
+        assert deck.index("option reltol=1e-4 vntol=1e-8\n") < deck.index("\nop\n")
+    for deck in (search.search_deck(CORNER), trim.corner_deck(CORNER, 8)):
+        assert "reltol" not in deck
+    assert search.search_deck(CORNER, True, nodesets).count("option temp") == 0
+
+
+RAW_OP = """Title: * tiny
+Date: Thu Dec 24 00:47:17  2026
+Command: ngspice-45
+Plotname: Operating Point
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+	0	v(a)	voltage
+	1	v(x1.n[0])	voltage
+	2	i(v1)	current
+	3	v(m.x1.m1#body)	voltage
+	4	v(neg)	voltage
+	5	v(tiny)	voltage
+Values:
+ 0	1.800000000000000e+00
+	6.000000000000001e-01
+	-6.000000000000001e-04
+	2.5e-01
+	-3.500000000000000e-01
+	1.5e-13
+"""
+
+
+def test_read_operating_point_keeps_node_voltages_only(tmp_path):
+    (tmp_path / "op.raw").write_text(RAW_OP)
+    voltages = search.read_operating_point(tmp_path / "op.raw")
+    assert voltages == {"a": 1.8, "x1.n[0]": pytest.approx(0.6, abs=1e-15), "neg": -0.35, "tiny": 1.5e-13}
+    assert list(voltages) == ["a", "x1.n[0]", "neg", "tiny"]
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        ("Values:\n", ""),
+        ("No. Variables: 6", "No. Variables: 7"),
+        ("No. Points: 1", "No. Points: 2"),
+        ("Flags: real", "Flags: complex"),
+        ("\t-3.500000000000000e-01", "\tnan"),
+        ("\t-3.500000000000000e-01", "\t-3.5e-01x"),
+        ("\t1.5e-13\n", ""),
+        ("\tv(neg)\tvoltage", "\tneg\tvoltage"),
+        ("\tv(tiny)\tvoltage", "\tv(tiny)"),
+        ("Variables:\n", ""),
+    ],
+)
+def test_read_operating_point_refuses_a_garbled_file(tmp_path, change):
+    (tmp_path / "op.raw").write_text(RAW_OP.replace(*change))
+    with pytest.raises(MeasureError):
+        search.read_operating_point(tmp_path / "op.raw")
+
+
+def test_read_operating_point_needs_the_file_and_a_node(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        search.read_operating_point(tmp_path / "absent.raw")
+    only_currents = RAW_OP.replace("No. Variables: 6", "No. Variables: 1").replace("\t0\tv(a)\tvoltage", "\t0\ti(v0)\tcurrent")
+    only_currents = only_currents[: only_currents.index("\t1\tv(x1")] + "Values:\n 0\t1e-3\n"
+    (tmp_path / "op.raw").write_text(only_currents)
+    with pytest.raises(MeasureError, match="no node voltages"):
+        search.read_operating_point(tmp_path / "op.raw")
+
+
+def test_nodeset_lines():
+    assert search.nodeset_lines({"vout": 1.2, "x1.n[0]": -0.35, "tiny": 1.5e-13}) == (
+        ".nodeset v(vout)=1.2\n.nodeset v(x1.n[0])=-0.35\n.nodeset v(tiny)=1.5e-13"
+    )
+    assert search.nodeset_lines({"a": 0.123456789012345}) == ".nodeset v(a)=0.123456789012"
+
+
+WARM_DECK = """* warm start of a diode string
+v1 in 0 1.8
+r1 in a 1k
+d1 a b dmod
+d2 b 0 dmod
+.model dmod d is=1e-14
+{nodesets}
+.control
+set num_threads=1
+op
+set filetype=ascii
+write warm.raw all
+echo padripple_run_complete
+.endc
+.end
+"""
+
+
+def test_warm_start_round_trip_through_ngspice(tmp_path):
+    corner = Corner("tt", tmp_path, tmp_path / "h", tmp_path / "n")
+    search.run_ngspice(corner, "cold", WARM_DECK.format(nodesets=""), ["warm.raw"])
+    cold = search.read_operating_point(tmp_path / "warm.raw")
+    assert set(cold) == {"in", "a", "b"}
+    assert cold["in"] == pytest.approx(1.8) and 0.55 < cold["b"] < 0.8 and cold["a"] == pytest.approx(2 * cold["b"], rel=0.02)
+    # started from its own solution, the same circuit lands on the same point
+    stdout = search.run_ngspice(corner, "warm", WARM_DECK.format(nodesets=search.nodeset_lines(cold)), ["warm.raw"])
+    assert "Nodeset" not in stdout
+    warm = search.read_operating_point(tmp_path / "warm.raw")
+    assert warm == pytest.approx(cold, rel=1e-6)
+
+
 # ngspice logs
 
 # Regulation check

@@ -35,10 +35,10 @@ vtail tail VSS {tail}
 """
 
 
-def run(tmp_path, deck, vout_law, tail=1.0, vdd=1.8, regulator=REGULATOR):
+def run(tmp_path, deck, vout_law, tail=1.0, vdd=1.8, regulator=REGULATOR, benches=ROOT / "benches"):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    text = (ROOT / "benches" / deck).read_text()
+    text = (benches / deck).read_text()
     text = re.sub(r"(?m)^\.include .*\n", "", text)
     text = re.sub(r"(?m)^\.nodeset .*\n", "", text)
     title, body = text.split("\n", 1)
@@ -79,6 +79,34 @@ def test_dc_headroom_and_current(tmp_path):
     assert figure(log, "ea_headroom_mv") == pytest.approx(300, abs=1)
 
 
+def test_dc_worst_at_low_line(tmp_path):
+    # +11 mV at 1.62 V against -7 mV at 1.98 V: the low end of the ramp is the worst
+    log = run(tmp_path, "dc.sp", "1.2 + 2m + 0.05 * (1.8 - v(VIN))")
+    assert figure(log, "vout_error_mv") == pytest.approx(11.0, abs=0.05)
+
+
+def test_dc_worst_inside_the_line_range(tmp_path):
+    # a peak of 3.24 mV at 1.8 V, none at either end, is found inside the ramps
+    log = run(tmp_path, "dc.sp", "1.2 + 0.1 * (v(VIN) - 1.62) * (1.98 - v(VIN))")
+    assert figure(log, "vout_error_mv") == pytest.approx(3.24, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "pattern, replacement",
+    [
+        (r"(?m)^alter iload pwl = .*$", "alter iload pwl = [ 0 0 1 0 ]"),
+        (r"(?m)^alter vsupply pwl = .*$", "alter vsupply pwl = [ 0 1.8 1 1.8 ]"),
+    ],
+)
+def test_dc_sweep_that_misses_its_line_or_load_is_an_error(tmp_path, pattern, replacement):
+    deck = re.sub(pattern, replacement, (ROOT / "benches" / "dc.sp").read_text())
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "dc.sp").write_text(deck)
+    log = run(tmp_path, "dc.sp", "1.2", benches=tmp_path / "bench")
+    assert re.search(r"^Error: the ramp covers .* where 1.62 to 1.98 V and", log, re.M)
+    assert not re.search(r"^vout_error_mv = ", log, re.M)
+
+
 def test_dc_missing_probe_is_an_error(tmp_path):
     # signoff voids a run on any ngspice error line, so a lost probe can't pass as a figure
     broken = REGULATOR.replace("vtail tail VSS", "vtail elsewhere VSS")
@@ -89,6 +117,13 @@ def test_dc_missing_probe_is_an_error(tmp_path):
 def test_dropout(tmp_path):
     log = run(tmp_path, "dropout.sp", "min(1.2, v(VIN) - 0.15)", vdd=1.62)
     assert figure(log, "dropout_mv") == pytest.approx(150, abs=1)
+
+
+def test_dropout_refuses_a_regulator_out_of_regulation_at_the_corner_supply(tmp_path):
+    # 1.2 V at 1.8 V but 1.07 V at the corner's 1.62 V
+    log = run(tmp_path, "dropout.sp", "min(1.2, v(VIN) - 0.55)", vdd=1.62)
+    assert re.search(r"^Error: VOUT is 1.07\d* V at the corner supply", log, re.M)
+    assert not re.search(r"^dropout_mv = ", log, re.M)
 
 
 def test_dropout_without_crossing_fails(tmp_path):

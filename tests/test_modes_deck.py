@@ -10,8 +10,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # A behavioural regulator whose VOUT follows a law of the code and FF_EN read from the pins,
-# VIN and the output current.
+# VIN and the load current. The deck sweeps in transients, so the law reads the load from the
+# deck's own sense source (through a global node) and not the output current, which would also
+# carry the output capacitor's and turn a law that rises with load into a negative resistance.
 REGULATOR = """
+.global load_sense
+bload_sense load_sense 0 V = i(vload)
 .subckt sky130_fd_pr__diode_pw2nd_05v5 a c area=1 perim=1
 r1 a c 1e12
 .ends
@@ -23,7 +27,7 @@ bcore core VSS V = {vout_law}
 
 CODE = "((v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2) + 8 * v(TRIM3)) / v(VIN))"
 FF = "(v(FF_EN) / v(VIN))"
-LOAD = "(-i(vsense))"
+LOAD = "v(load_sense)"
 
 
 def run(tmp_path, vout_law, vdd=1.8, deck=None):
@@ -96,8 +100,25 @@ def test_error_ignores_feed_forward_on(tmp_path):
     assert figure(log, "vout_error_ff_off_mv") == pytest.approx(0.0, abs=0.01)
 
 
-def test_missing_pin_resistor_is_an_error(tmp_path):
+def test_missing_pin_source_is_an_error(tmp_path):
     # signoff voids a run on any ngspice error line, so a pin left unset can't pass as a figure
-    deck = re.sub(r"(?m)^rup_trim2 .*\n", "", (ROOT / "benches/modes.sp").read_text())
+    deck = re.sub(r"(?m)^vbit_trim2 .*\n", "", (ROOT / "benches/modes.sp").read_text())
     log = run(tmp_path, "1.2", deck=deck)
-    assert re.search(r"^Error: no such device .*rup_trim2", log, re.M)
+    assert re.search(r"^Error: .*vbit_trim2", log, re.M)
+    assert not re.search(r"^code_shift_mv = ", log, re.M)
+
+
+def test_pin_that_does_not_follow_its_code_is_an_error(tmp_path):
+    # TRIM2 driven from bit 1 reads code 6 where code 2 is set, which the deck checks
+    deck = (ROOT / "benches/modes.sp").read_text().replace("v(supply) * v(bit_trim2)", "v(supply) * v(bit_trim1)")
+    log = run(tmp_path, "1.2", deck=deck)
+    assert re.search(r"^Error: the pins read code 6 .* where code 2,", log, re.M)
+    assert not re.search(r"^code_shift_mv = ", log, re.M)
+
+
+def test_load_that_is_not_drawn_is_an_error(tmp_path):
+    # a load that stays at zero must not pass as the 10 mA rows
+    deck = (ROOT / "benches/modes.sp").read_text().replace("alter iload pwl", "alter iload dc")
+    log = run(tmp_path, "1.2", deck=deck)
+    assert re.search(r"^Error: the pins read .* the load 0 A where code 0, FF_EN 1 and 0.01 A", log, re.M)
+    assert not re.search(r"^code_shift_mv = ", log, re.M)

@@ -143,7 +143,8 @@ def test_modes_checks_every_code(tmp_path):
     code, log = run(tmp_path, "modes.sp", REGULATING, "abs(code - 11) < 0.5 && ff < 0.5 ? -0.437 : 1.2")
     vout, where = refusal(code, log)
     assert vout == pytest.approx(-0.437, abs=1e-3)
-    assert where == "at code 11, FF_EN 0, 0 A"
+    # FF_EN low comes first at 10 mA in the count through the codes
+    assert where == "at code 11, FF_EN 0, 0.01 A"
 
 
 def test_dropout_checks_the_corner_supply(tmp_path):

@@ -223,6 +223,12 @@ whose last line reads SIGNOFF PASS is signed off. While signoff/pending has entr
 verdict is SIGNOFF OPEN, and the last sign-off line of `make test` starts with
 `SIGNOFF OPEN padripple (not signed off)`.
 
+signoff runs ngspice in the kit's mode (`ngbehavior=hsa`), where every operating point and every
+point of a dc sweep starts cold and this regulator's needs gmin stepping, so the dc, modes and
+dropout benches sweep in slow transients from one operating point, and the trim search starts
+its operating points from one solved in a run of its own (doc/failures.rst, "Cold operating
+points under the kit's ngspice mode").
+
 ## Layout of the repository
 
 | Path | Contents |
