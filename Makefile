@@ -34,7 +34,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 layout:
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/*.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ffrc_core.tcl < /dev/null
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ffrc_core.tcl < /dev/null > magic.log 2>&1 \
+		|| { cat $(CURDIR)/build/layout/magic.log; exit 1; }
+	@if grep -E "Can't write|^Error|rror parsing" build/layout/magic.log; then exit 1; fi
 	@test -s build/layout/ffrc_core.mag
 
 layout-plot: layout

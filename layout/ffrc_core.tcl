@@ -3,7 +3,7 @@
 
 # unit counts and sizes of the leaves
 set count(rf) 112
-set count(rff) 46
+set count(rff) 58
 set count(bank) {2 4 8 16}
 set count(rt) 8
 set count(rb) 4
@@ -765,6 +765,11 @@ foreach net {ffo rb} {
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "ffrc_core: %.2f x %.2f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
-writeall force
+# Magic's start-up cell has no name and writeall fails on it, so only named cells are saved
+set named {}
+foreach cell [cellname list allcells] {
+    if {![string match "(*)" $cell]} { lappend named $cell }
+}
+writeall force {*}$named
 gds write $top
 quit -noprompt

@@ -32,7 +32,7 @@ CORE = "xdut.xreg.xcore"
 AC_PROBES = ["v(VIN)", "v(VOUT)", "v(xdut.xreg.pg)", "v(VREF)"]
 METER_PROBES = [f"v({CORE}.ffo)", "v(xdut.sum)", f"i(v.{CORE}.vtrace)"]
 SHORT = "1m"
-LEVEL_SHIFT = ("XMD", "XMI", "XMJ", "XMK1", "XMK2")
+LEVEL_SHIFT = ("XMD1", "XMD2", "XMI1", "XMI2", "XMS")
 CODE_TOLERANCE = 0.02
 ROUNDS = 6
 
@@ -114,8 +114,8 @@ def apply(text, change, exactly_one=False):
 
 PARTS = {
     "ramp": [remove("error_amp", "XM3")],
-    "shift_sources": [remove("error_amp", "XMI", "XMJ", added=("ishift_gn VIN gn dc 2u", "ishift_nk VIN nk dc 2u"))],
-    "shift": [remove("error_amp", *LEVEL_SHIFT, added=(f"rshift_join gn d1 {SHORT}",))],
+    "shift_sources": [remove("error_amp", "XMI1", "XMI2", added=("ishift_gn VIN gn dc 2u", "ishift_out VIN ea_out dc 2u"))],
+    "shift": [remove("error_amp", *LEVEL_SHIFT, added=(f"rshift_join gn d1 {SHORT}", f"rshift_out x2 ea_out {SHORT}"))],
     "clamp": [remove("soft_start", "XMOK")],
     "switches": [short_switches("ffrc_core", "enable")],
     "guard": [remove("pass_stage", "XMPU", "XMDS")],
@@ -124,7 +124,7 @@ PARTS = {
 CASES = {
     "as_is": ("as is", []),
     "ramp": ("1 ramp input out", PARTS["ramp"]),
-    "shift_sources": ("2a MI, MJ ideal 2 uA", PARTS["shift_sources"]),
+    "shift_sources": ("2a MI1, MI2 ideal 2 uA", PARTS["shift_sources"]),
     "shift": ("2b level shift out", PARTS["shift"]),
     "clamp": ("3 start clamp sinks out", PARTS["clamp"]),
     "switches": ("4 core switches shorted", PARTS["switches"]),

@@ -27,9 +27,10 @@ X4 nbs enable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends ffrc_core
 .subckt error_amp VIN VSS inp inn ea_out ib ramp
 XM3 ea_out ramp tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40
-XMI[0] gn ib VIN VIN sky130_fd_pr__pfet_01v8 l=2 w=2
+XMI1[0] gn ib VIN VIN sky130_fd_pr__pfet_01v8 l=8 w=2
 + nf=1
-XMIB[0] gn ib VIN VIN sky130_fd_pr__pfet_01v8 l=2 w=2
+XMI2[0] ea_out ib VIN VIN sky130_fd_pr__pfet_01v8 l=8 w=2
+XMI1B[0] gn ib VIN VIN sky130_fd_pr__pfet_01v8 l=8 w=2
 .ends error_amp
 """
 
@@ -81,7 +82,8 @@ def test_variants_edit_only_their_cell():
     assert "enable sum VSS sky130" not in shorted
 
     sources = variant(CELLS, CASES["shift_sources"][1])
-    assert "XMI[0]" not in sources and "XMIB[0]" in sources and "ishift_gn VIN gn dc 2u" in sources
+    assert "XMI1[0]" not in sources and "XMI2[0]" not in sources and "XMI1B[0]" in sources
+    assert "ishift_gn VIN gn dc 2u" in sources and "ishift_out VIN ea_out dc 2u" in sources
     assert "XM3 ea_out" in sources
 
 

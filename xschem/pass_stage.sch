@@ -16,19 +16,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 lab=pg}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VIN}
 T {3 x 800/0.25, 80 fingers of 10 um: 2.4 mm, Vsg 1.06 V at 10 mA typical} 60 -20 0 0 0.2 0.2 {}
 T {Total W of each instance must stay under 1010 um, the top of the model bin, because one 2400/240 device has no model.} 60 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 0 0 0 {name=R1[59:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=VOUT,r1[58:0]}
-C {lab_pin.sym} 300 30 0 1 {name=l6 lab=r1[58:0],vfb}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 0 0 0 {name=R1[29:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=VOUT,r1[28:0]}
+C {lab_pin.sym} 300 30 0 1 {name=l6 lab=r1[28:0],vfb}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 200 0 0 {name=R2[59:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 170 0 1 {name=l8 lab=vfb,r2[58:0]}
-C {lab_pin.sym} 300 230 0 1 {name=l9 lab=r2[58:0],VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 200 0 0 {name=R2[29:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 170 0 1 {name=l8 lab=vfb,r2[28:0]}
+C {lab_pin.sym} 300 230 0 1 {name=l9 lab=r2[28:0],VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l10 lab=VSS}
-T {60 units each: gain 2, 5 uA at 1.2 V} 340 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {30 units each: gain 2, 10 uA at 1.2 V. The 60-unit legs gave 20 uVrms of output noise from 10 Hz to 100 kHz, this gives 14.} 340 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l11 lab=vfb}
 C {lab_pin.sym} 500 30 0 1 {name=l12 lab=VOUT}
-T {16 x 16: about 0.5 pF, its zero cancels the vfb pole of the error amplifier input} 540 -20 0 0 0.2 0.2 {}
+T {16 x 32: about 1 pF, its zero cancels the vfb pole of the error amplifier input, with the legs at half their old value and the input pair at twice its old area} 540 -20 0 0 0.2 0.2 {}
 T {Bottom plate on VOUT to keep its substrate parasitic off vfb.} 540 10 0 0 0.2 0.2 {}
 C {capa.sym} 0 250 0 0 {name=C2 m=1 value=100f}
 C {lab_pin.sym} 0 220 0 1 {name=l13 lab=pg}

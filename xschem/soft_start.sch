@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {VREF across R} -20 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=M1 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=M1 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l500 lab=d1}
 C {lab_pin.sym} -20 -250 0 0 {name=l501 lab=x}
 C {lab_pin.sym} 20 -220 0 1 {name=l502 lab=ib}
 C {lab_pin.sym} 20 -250 0 1 {name=l503 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -250 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -250 0 0 {name=M2 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l504 lab=g}
 C {lab_pin.sym} 180 -250 0 0 {name=l505 lab=VREF}
 C {lab_pin.sym} 220 -220 0 1 {name=l506 lab=ib}
 C {lab_pin.sym} 220 -250 0 1 {name=l507 lab=VSS}
-T {10/1 lvt pair on the bias sink, which is its tail: weak inversion keeps the tail above 0.1 V when slow and cold} -20 -190 0 0 0.2 0.2 {}
+T {3/0.3 lvt pair on the bias sink, which is its tail: weak inversion keeps the tail above 0.1 V when slow and cold. M2's gate is VREF and its drain g follows VIN, so its overlap capacitance put VIN ripple on VREF through the reference's source impedance (VREF/VIN -66 dB at tt with 10/1, the trimmed rejection 64 dB). 3/0.3 has the same W/L and a third of the overlap} -20 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l508 lab=VIN}
 C {lab_pin.sym} -20 -400 0 0 {name=l509 lab=d1}

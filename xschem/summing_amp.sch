@@ -67,11 +67,11 @@ C {lab_pin.sym} 1000 -430 0 1 {name=l41 lab=pg,nrf[110:0]}
 C {lab_pin.sym} 1000 -370 0 1 {name=l42 lab=nrf[110:0],rfs}
 C {lab_pin.sym} 980 -400 0 0 {name=l43 lab=VSS}
 T {R_f, 56 bank units: r = 1.87 at code 8} 1020 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -250 0 0 {name=RFF[45:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -280 0 1 {name=l44 lab=sum,nrff[44:0]}
-C {lab_pin.sym} 1000 -220 0 1 {name=l45 lab=nrff[44:0],rb}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1000 -250 0 0 {name=RFF[57:0] L=7.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -280 0 1 {name=l44 lab=sum,nrff[56:0]}
+C {lab_pin.sym} 1000 -220 0 1 {name=l45 lab=nrff[56:0],rb}
 C {lab_pin.sym} 980 -250 0 0 {name=l46 lab=VSS}
-T {R_ff0, 23 bank units: trim span -21 to +30 % with the bank, centred on the extracted core at code 8 (tt); 340 kOhm in all keeps ffo's load light} 1020 -270 0 0 0.2 0.2 {}
+T {R_ff0, 29 bank units: trim span -18 to +24 % with the bank. Raised from 23 bank units when the error amplifier's matched level shift moved the optimum to codes 0 to 3 (tt, slow, fast); it now sits at 7 to 10 on the extracted core. About 360 kOhm in all keeps ffo's load light} 1020 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=CF W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -430 0 1 {name=l47 lab=sum}
 C {lab_pin.sym} 1200 -370 0 1 {name=l48 lab=pg}
