@@ -48,9 +48,16 @@ unit:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# every configuration runs, and the first failure fails the target
+# The configurations run side by side, since the long transients of padripple leave most cores
+# idle at its end, and their logs are printed in turn. Any failure fails the target.
 signoff: netlists build/ffrc_core.spice layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: unit signoff
 

@@ -1,6 +1,7 @@
 """Print the figures of the datasheet decks from the waveforms and spectra they write."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,18 @@ SETTLE_FRACTION = 0.01
 
 # noise.sp
 NOISE_POINTS_HZ = {"1k": 1e3, "100k": 1e5, "1meg": 1e6}
+
+# noise_contributors.sp: the datasheet's groups, first match wins
+NOISE_GROUPS = (
+    ("error amplifier mirror (MN1, MN2)", re.compile(r"\.xea\.xmn\d\.")),
+    ("error amplifier pair (M1, M2)", re.compile(r"\.xea\.xm[12]\.")),
+    ("output divider (R1, R2)", re.compile(r"\.xpass\.xr[12]\[")),
+    ("VREF source, 10 kOhm (testbench)", re.compile(r"^onoise_rref$")),
+    ("rest of the error amplifier", re.compile(r"\.xea\.")),
+)
+OTHER_GROUP = "everything else"
+NOISE_SUM_TOLERANCE = 0.01
+NOISE_PARTS = re.compile(r"_(thermal|1overf|flicker|shot|id|rs)$")
 
 
 def regulating(level, where):
@@ -79,6 +92,75 @@ def noise_figures(folder):
         for label, hertz in NOISE_POINTS_HZ.items():
             figures[f"noise_{label}_ff_{state}_nv"] = abs(value_at(freq, density, hertz)) * 1e9
     return figures
+
+
+def read_noise_raw(path):
+    """Return (frequency, {vector: values}) from the ASCII raw file of one real .noise spectrum."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasureError(f"{path}: cannot read ({err})") from None
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        name, _, value = line.partition(":")
+        header[name.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:", start)
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file") from None
+    if header.get("Flags") != "real" or points < 2:
+        raise MeasureError(f"{path}: not a real spectrum of two points or more")
+    names = [line.split()[1] if len(line.split()) >= 2 else "" for line in lines[start:values_at]]
+    fields = " ".join(lines[values_at + 1:]).split()
+    if len(names) != count or names[0] != "frequency" or len(fields) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(names)} variables and {len(fields)} fields for {count} by {points}")
+    try:
+        table = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return table[:, 0], {name: table[:, index] for index, name in enumerate(names) if index}
+
+
+def is_noise_source(name):
+    """True for a vector that holds one noise source's whole output density, not one of its parts."""
+    if name.startswith("onoise.m."):
+        return name.rsplit(".", 1)[-1].startswith("m")
+    if name.startswith("onoise_r.") and re.search(r"\.x0\.", name):
+        return name.endswith((".rbody", ".rhead"))
+    return name.startswith("onoise_") and name != "onoise_spectrum" and not NOISE_PARTS.search(name)
+
+
+def noise_groups(vectors):
+    """Return {group: output density} over NOISE_GROUPS and OTHER_GROUP, summed in power.
+
+    The groups must add up to onoise_spectrum, so that no source is lost or counted twice.
+    """
+    if "onoise_spectrum" not in vectors:
+        raise MeasureError("no onoise_spectrum")
+    powers = {label: 0.0 for label, _ in NOISE_GROUPS}
+    powers[OTHER_GROUP] = 0.0
+    found = 0
+    for name, density in vectors.items():
+        if not is_noise_source(name):
+            continue
+        found += 1
+        label = next((label for label, pattern in NOISE_GROUPS if pattern.search(name)), OTHER_GROUP)
+        powers[label] = powers[label] + np.asarray(density, dtype=float) ** 2
+    if not found:
+        raise MeasureError("no noise sources in the spectrum")
+    total = sum(np.broadcast_to(power, np.shape(vectors["onoise_spectrum"])) for power in powers.values())
+    expected = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    if np.any(np.abs(total - expected) > NOISE_SUM_TOLERANCE * expected):
+        worst = np.max(np.abs(total / expected - 1))
+        raise MeasureError(f"the sources add up to the total within {worst:.1%} only")
+    return {label: np.sqrt(np.broadcast_to(power, expected.shape)) for label, power in powers.items()}
 
 
 def main(argv):

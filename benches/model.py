@@ -16,6 +16,7 @@ from benches.search import (  # noqa: E402
     LOAD_A,
     RIPPLE_HZ,
     ROOT,
+    WARM_TOLERANCE,
     SimulationError,
     bench_deck,
     check_regulation,
@@ -25,6 +26,7 @@ from benches.search import (  # noqa: E402
     pin_alters,
     run_ngspice,
     search_code,
+    warm_start,
 )
 
 MODEL_SOURCES = [ROOT / "model" / "timescale.sv", ROOT / "model" / "padripple_model.sv", ROOT / "model" / "padripple_tb.sv"]
@@ -113,10 +115,11 @@ def load_labels():
     return [load_tag(point) for point in range(len(model_fit.LOAD_POINTS))]
 
 
-def blocks_deck(corner, code):
+def blocks_deck(corner, code, nodesets=None):
     """Operating point, then VIN and load-current runs: a wide sweep at code, 1 MHz at every code, FF_EN high and
-    low, and the pass device at lower loads."""
-    steps = [
+    low, and the pass device at lower loads. nodesets come from warm_start(corner, at_corner=True)."""
+    steps = [WARM_TOLERANCE] if nodesets else []
+    steps += [
         op_check("blocks"),
         "let model_vin = v(VIN)",
         "let model_vout = v(VOUT)",
@@ -147,11 +150,13 @@ def blocks_deck(corner, code):
         code,
         True,
         "\n".join(steps),
+        extra=nodesets or "",
+        nodeset=nodesets is None,
     )
 
 
-def reference_deck(corner, code):
-    steps = []
+def reference_deck(corner, code, nodesets=None):
+    steps = [WARM_TOLERANCE] if nodesets else []
     for ff_on in (True, False):
         label = "ff_on" if ff_on else "ff_off"
         steps += [pin_alters(ff_on=ff_on), op_check(label), REFERENCE_SWEEP, f"wrdata reference_{label}.txt v(VIN) v(VOUT)"]
@@ -165,6 +170,8 @@ def reference_deck(corner, code):
         code,
         True,
         "\n".join(steps),
+        extra=nodesets or "",
+        nodeset=nodesets is None,
     )
 
 
@@ -558,7 +565,9 @@ def main():
         folder = corner.directory
         code, _ = search_code(corner, note)
 
-        stdout = run_ngspice(corner, "blocks", blocks_deck(corner, code), blocks_files())
+        # the block and reference runs share the corner's supply, temperature and 10 mA
+        nodesets = warm_start(corner, at_corner=True)
+        stdout = run_ngspice(corner, "blocks", blocks_deck(corner, code, nodesets), blocks_files())
         check_regulation(stdout, ["blocks"] + load_labels())
         op = read_op(stdout)
         loads = read_loads(folder, stdout, op["r_divider"])
@@ -571,7 +580,7 @@ def main():
         equations_judged = {target: model_fit.rejection_db(params, target, code, True) for target in JUDGED_HZ}
 
         references = ["reference_ff_on.txt", "reference_ff_off.txt", "reference_judged.txt"]
-        stdout = run_ngspice(corner, "reference", reference_deck(corner, code), references)
+        stdout = run_ngspice(corner, "reference", reference_deck(corner, code, nodesets), references)
         check_regulation(stdout, ["ff_on", "ff_off"])
         psrr, psrr_ff_off = reference_figures(folder)
         judged = judged_figures(folder)

@@ -54,7 +54,7 @@ OUTPUT_GAIN = 1e3
 HIGH_PASS_S = 1e-6
 INTEGRATOR_F = 1e-9
 
-OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-12"
+OPTIONS = ".options reltol=1e-4 vntol=1e-9 abstol=1e-12"
 OUTPUT = "tran.txt"
 PROBES = ["v(VIN)", "v(VOUT)", "v(TRIM3)", "v(TRIM2)", "v(TRIM1)", "v(TRIM0)", "v(done_pin)", "v(fallback_pin)"]
 

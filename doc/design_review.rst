@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by working concrete cases through it, and a second set of
 cases came from a later reading of the plan and the specification. This table keeps each finding
 with its failing case, severity, the fix that went in, the bench or run that covers it and where
-it stands now. Figures come from ``signoff run signoff/padripple.toml`` (``signoff/crossings.toml``
-where noted) with the drawn core extracted, unless a row names another run.
+it stands now. Every status figure comes from RUNREF, ``signoff run signoff/padripple.toml``
+(``signoff/crossings.toml`` where noted) with the drawn core extracted and the other blocks from
+their schematics, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,13 @@ where noted) with the drawn core extracted, unless a row names another run.
      - high
      - Pass device 2.4 mm at L = 0.25 um (three 800 um instances), with a design limit of 1 uA.
      - leak bench (row pass_leakage at fast), dc and loop at fast and 0 mA
-     - Fixed. 0.18 uA at fast. dc reads 7.0 mV of error at fast, the loop 90 degrees at 0 mA.
+     - Fixed. 0.18 uA at fast. dc reads 4.6 mV of error at fast, the loop 90 degrees at 0 mA.
    * - 2
      - An AC-coupled feed-forward path leaves only the loop below its corner, about 33 dB.
      - high
      - Feed-forward path DC coupled from a VIN/3 divider with a lead capacitor. New row psrr_band.
      - trim bench, psrr_band_db
-     - Fixed. Worst from 10 Hz to 1 MHz is 63.3 dB at tt and 53.2 dB at slow.
+     - Fixed. Worst from 10 Hz to 1 MHz is 58.8 dB at tt, 53.2 dB at slow and 58.0 dB at fast.
    * - 3
      - A plain five-transistor error amplifier runs out of range at the fast corner and light
        load, and its zero-error output sits at a diode voltage.
@@ -38,15 +39,16 @@ where noted) with the drawn core extracted, unless a row names another run.
        A resistor R_g from the summing node to VSS lowers the ea_out that a given pg needs. It
        was about 2 R_f at first and is about 0.8 R_f now (row 15).
      - dc bench, ea_headroom_mv and vout_error_mv at every corner
-     - Fixed. ea_out spans 0.31 to 0.60 V over the corners with at least 305 mV of headroom. The
-       diode-voltage offset remains and gives 7.0 to 9.3 mV of output error.
+     - Fixed. ea_out spans 0.30 to 0.60 V over the corners with at least 295 mV of headroom. The
+       diode-voltage offset is gone with the matched level shift (row 27): 2.9 to 4.6 mV of
+       output error.
    * - 4
      - The feed-forward signal built with the wrong sign doubles the ripple current.
      - high
      - ffo is the sensing device's drain and drives the summing amplifier's inverting input.
      - trim bench, ff_phase_deg and trim_at_end
-     - Fixed. The contribution of the path to pg/VIN at 1 MHz is at 57 degrees (tt), 54 (slow)
-       and 54 (fast), so the sign is right. It is not within 20 degrees of 0 as the plan
+     - Fixed. The contribution of the path to pg/VIN at 1 MHz is at 61 degrees (tt), 55 (slow)
+       and 53 (fast), so the sign is right. It is not within 20 degrees of 0 as the plan
        expected, because the difference of pg/VIN with the path on and off also holds the loop's
        own reaction, which is large at 1 MHz. No search ended on code 0 or 15.
    * - 5
@@ -60,20 +62,20 @@ where noted) with the drawn core extracted, unless a row names another run.
      - medium
      - Error amplifier pair 80/2 (160 um2), NMOS mirror 8/4, divider legs 1.41 um wide.
      - dc bench, vout_error_mismatch with 30 samples at each corner
-     - Fixed. Worst sample 13.9 mV at tt, 16.2 mV at slow and 13.1 mV at fast.
+     - Fixed. Worst sample 10.1 mV at tt, 10.2 mV at slow and 11.2 mV at fast.
    * - 7
      - The quiescent budget missed the feedback network and bias branches.
      - medium
      - R_f + R_ff near 350 kOhm, bias branches of 1 uA.
      - iq bench, dc bench rf_current_ua
-     - Fixed. 179 uA at tt. R_f carries 3.3 to 5.0 uA.
+     - Fixed. 193.6 uA at tt. R_f carries 3.2 to 4.8 uA.
    * - 8
      - A whole-circuit transient resolves the output ripple too coarsely to judge 40 dB.
      - medium
      - Detrended Fourier fit over 10 periods, tight tolerances, a kit-resistor divider of 1/321 as
        a calibration and a drift figure that voids the run above 50 uV.
      - whole bench, calibration_db and drift_uv
-     - Fixed. calibration_db is under 1e-5 dB and drift under 0.08 uV. With the feed-forward
+     - Fixed. calibration_db is under 1e-5 dB and drift under 8 uV. With the feed-forward
        path off the whole bench read 36.057 dB against the trim bench's 36.054 dB (tt, an
        earlier netlist, run once outside CI).
    * - 9
@@ -91,8 +93,9 @@ where noted) with the drawn core extracted, unless a row names another run.
      - low
      - Bank at the ffo end (about 0.4 V), switches 3.5/0.15 on VIN-driven inverters.
      - trim bench, bank_step_max_pct and bank_monotonic
-     - Open. The bank is monotonic at every corner, but its largest step is 4.1 % at tt and 4.6 %
-       at slow against the 3.5 % target. It is on the pending list.
+     - Open. The bank is monotonic at every corner. With R_ff0 at 29 bank units its largest step
+       is 3.3 % at tt and fast and 3.8 % at slow, against the 3.5 % target. It is on the pending
+       list.
    * - 11
      - VIN ripple reaches ea_out and defeats the cancellation (second reading, case 1).
      - high
@@ -101,7 +104,7 @@ where noted) with the drawn core extracted, unless a row names another run.
        1 MHz on its NMOS gate) rode on every tail current and put 7 % of VIN on ea_out. The
        bias outputs now take their gate through a 1 MOhm, 3.3 pF filter.
      - trim bench, ff_improvement_db
-     - Fixed. The path improves rejection at 1 MHz by 35.9 dB at tt.
+     - Fixed. The path improves rejection at 1 MHz by 27.4 dB at tt.
    * - 12
      - The feed-forward pair's fixed level drifts with temperature, and the locked corners hide
        the crossings (second reading, case 2).
@@ -109,7 +112,7 @@ where noted) with the drawn core extracted, unless a row names another run.
      - The level comes from VREF through about 1 MOhm with 3.2 pF to VSS. New rows at
        ss, 1.98 V, -20 C and ff, 1.62 V, 85 C, with the code trimmed at 27 C and 1.8 V.
      - signoff/crossings.toml, rows psrr_1meg_crossing and psrr_band_crossing
-     - Fixed. 64.6 dB (band 57.8 dB) cold at 1.98 V, 69.5 dB (band 60.3 dB) hot at 1.62 V.
+     - Fixed. 63.1 dB (band 54.8 dB) cold at 1.98 V, 67.6 dB (band 56.5 dB) hot at 1.62 V.
    * - 13
      - An on-chip search under uncontrolled input ripple keeps the wrong code (second reading,
        case 3).
@@ -133,8 +136,10 @@ where noted) with the drawn core extracted, unless a row names another run.
        units). New row trim_code_inside keeps the best code off 0 and 15.
      - psrr_1meg_trimmed, ff_improvement_1meg and trim_code_inside on the extracted core;
        psrr_1meg_mismatch (10 samples at tt)
-     - Fixed. Codes 8, 7 and 10 at tt, slow and fast, 79.1, 57.0 and 81.5 dB, 35.9 dB of
-       improvement at tt. The ten mismatch samples trim to codes 6 to 9 and read 73.9 to 87.3 dB.
+     - Fixed. Codes 9, 7 and 11 at tt, slow and fast, 71.3, 61.1 and 68.4 dB, 27.4 dB of
+       improvement at tt. The ten mismatch samples trim to codes 7 to 10 and read 69.3 to
+       77.3 dB. The extraction still gives ea_out no capacitance to VIN. The bank was re-centred
+       once more for the reworked error amplifier (row 26).
    * - 15
      - With FF_EN low, or at a low code, ea_out had to climb near the error amplifier's tail at
        fast and no load. Output error 32.3 mV with FF_EN low at code 0, and the code moved the
@@ -146,7 +151,7 @@ where noted) with the drawn core extracted, unless a row names another run.
        output pole above the loop crossover (doc/failures.rst). New rows vout_error_ff_off and
        code_shift (the project's own 3 mV).
      - modes bench, rows vout_error_ff_off and code_shift at every corner
-     - Fixed. FF_EN low reads at most 10.9 mV (slow), and the code moves VOUT by at most 1.23 mV
+     - Fixed. FF_EN low reads at most 5.9 mV (fast), and the code moves VOUT by at most 1.04 mV
        (fast).
    * - 16
      - A trimmed part can sit at code 0 or 15, where the loops had been measured only on copies
@@ -156,8 +161,8 @@ where noted) with the drawn core extracted, unless a row names another run.
        sets another), and new rows run them at codes 0 and 15.
      - loop and sa_loop decks as benches loop_code and sa_loop_code, rows
        phase_margin_code_ends and sa_phase_margin_code_ends
-     - Fixed. Worst 51.3 degrees (regulation loop, code 15, slow, 10 mA) and 81.0 degrees
-       (summing loop, tt).
+     - Fixed. Worst 53.9 degrees (regulation loop, code 15, slow, 10 mA) and 78.8 degrees
+       (summing loop, code 0, fast, 0 mA).
    * - 17
      - A bias copy whose injector gate is on VSS was thought to start from leakage at tt.
      - low
@@ -185,7 +190,7 @@ where noted) with the drawn core extracted, unless a row names another run.
        and on the load (an opened loop at vfb gave 23 dB of error, doc/failures.rst), a 0.1 ns
        step and states updated in signal order.
      - model bench, row model_agreement
-     - Fixed. 0.13, 0.01 and 0.26 dB at tt, slow and fast, in Icarus and Verilator alike.
+     - Fixed. 0.007, 0.014 and 0.033 dB at tt, slow and fast, in Icarus and Verilator alike.
    * - 20
      - The half-length feed-forward load fault moves model and transistors alike, so it cannot
        show that a model figure moves through model_agreement.
@@ -193,7 +198,7 @@ where noted) with the drawn core extracted, unless a row names another run.
      - Project row model_ff_improvement (at least 15 dB at tt) and a second fault entry with the
        same patch.
      - fault ff_load_half_length_model
-     - Fixed. The model's improvement falls from 36.0 to 10.5 dB under the fault.
+     - Fixed. The model's improvement is 27.4 dB, and the planted copy fails the row.
    * - 21
      - trim_search never drove the transistor regulator, and production counts cannot run in
        ngspice.
@@ -203,8 +208,9 @@ where noted) with the drawn core extracted, unless a row names another run.
        fast, with rows on the rejection after the search and its loss against an AC sweep at
        the corner.
      - rows logic_rejection, logic_search_loss, logic_fallback
-     - Fixed. Codes 8, 13 and 10, the AC sweep's best at each corner, with 79.4, 65.5 and
-       82.1 dB after the search.
+     - Fixed. trim_search chose codes 8, 12 and 12 at tt, slow and fast, against the AC sweep's
+       best of 9, 12 and 12, and the rejection after the search is 70.8, 76.2 and 69.1 dB, a
+       loss of 0.52, -0.60 and 0.20 dB.
    * - 22
      - The soft start acts only through the amplifiers, which are not biased for several
        microseconds after EN rises or VIN comes up. Once pg's pull-up is released, R_f and the
@@ -221,7 +227,10 @@ where noted) with the drawn core extracted, unless a row names another run.
        while vfb runs ahead of the ramp.
      - rows inrush_supply (1 us and 1 ms ramps), inrush_enable, start_guard_release,
        bias_startup_enable at every corner; fault soft_start_no_cap
-     - See the README's results for the figures of the last CI run.
+     - Fixed. Peak VIN current at no load 24.3, 20.2 and 28.9 mA for a 1 us supply ramp, 18.1,
+       20.3 and 13.5 mA for a 1 ms ramp and 24.2, 20.2 and 37.4 mA for EN rising (tt, slow,
+       fast); the run flag is high at the end of every case, and the soft start's planted fault
+       is caught.
    * - 23
      - The ramp did not fit the benches that carry locked rows: the whole bench stopped at
        80 us and whole_logic started its search at 32 us, partway up the ramp, and a ramp
@@ -233,7 +242,7 @@ where noted) with the drawn core extracted, unless a row names another run.
        corner. The datasheet's start-up deck runs to 200 us. The loads of these benches are
        resistors, since the soft start holds the pass device off while VIN is already up.
      - rows regulation_tt, regulation, startup, logic_rejection, logic_search_loss; CI wall time
-     - See the README's results. The locked 100 us start-up row is unchanged.
+     - Fixed. Start-up 79.1, 91.9 and 67.6 us at tt, slow and fast against the locked 100 us.
    * - 24
      - Shutdown as planned turns the bias start-up injector on: the start-up stack and keeper
        are PMOS gated by nb, so nb at VSS turns the stack on and the injector conducts between
@@ -245,4 +254,46 @@ where noted) with the drawn core extracted, unless a row names another run.
        discharged through 1 kOhm.
      - rows standby_current and shutdown_discharge at every corner; start bench case of EN
        rising with VIN present (bias_startup_enable); fault divider_switch_missing
-     - See the README's results.
+     - Fixed. 0.003, 0.001 and 0.49 uA of standby current and 2.9, 3.3 and 2.6 ms to discharge
+       at tt, slow and fast, and the planted divider fault is caught.
+   * - 26
+     - The trimmed rejection at 1 MHz fell from 79.1 to 64.0 dB at tt with EN and the soft start,
+       the same in every mismatch sample, so a systematic phase moved. The level shift's sources
+       from VIN were suspected.
+     - high
+     - Traced part by part (doc/failures.rst, "Cancellation depth lost to VIN ripple on VREF"):
+       the soft start's amplifier put VIN ripple on VREF through its input's overlap capacitance,
+       at -66 dB. Its pair is now 3/0.3. The error amplifier's level shift is matched on both
+       sides (row 27), and R_ff0 went from 23 to 29 bank units to re-centre the optimum.
+     - project row psrr_1meg_deep (at least 60 dB at every corner); psrr_1meg_mismatch;
+       sweeps/trace_cancellation.py
+     - Fixed. 71.3, 61.1 and 68.4 dB at tt, slow and fast; the ten mismatch samples read 69.3 to
+       77.3 dB. Slow is held by the trim's magnitude, since its code is chosen at 27 C and 1.8 V.
+   * - 27
+     - The level shift left the mirror's devices at different drain voltages, and the output
+       error grew to 22.7 mV in the worst of 30 samples at fast.
+     - medium
+     - A matched shift: 2 uA into each side, an lvt diode onto d1 and four of it as a cascode onto
+       the output-side mirror drain, so that both drains sit at one voltage and both sides see
+       the same current from VIN. The NMOS sink mirror is gone.
+     - project row vout_error_mismatch_tight (at most 15 mV in 30 samples at every corner)
+     - Fixed. Worst sample 10.1, 10.2 and 11.2 mV at tt, slow and fast.
+   * - 28
+     - Output noise 52.0 uVrms from 10 Hz to 100 kHz at tt, mostly the mirror's flicker noise.
+     - medium
+     - Mirror 16/8, pair 160/2, tail 16 uA, shift sources of long units, and the output divider
+       at 10 uA. The three largest contributors are named in doc/failures.rst.
+     - project rows output_noise (at most 30 uVrms at tt) and resistor_thermal_noise; fault
+       ea_mirror_quarter_area
+     - Fixed. 26.7 uVrms at tt, with the divider's poly at 1.000 of 4kTR; the mirror at a quarter
+       of its area reads 34.5 uVrms and is caught.
+   * - 29
+     - CI took 2472 s. Under the kit's ngspice mode every dc point and every op started cold and
+       went through gmin stepping.
+     - medium
+     - The dc, modes and dropout benches sweep in slow transients from one operating point, and
+       the trim search, the trim bench and the model bench start their operating points from one
+       solved cold in a run of its own (doc/failures.rst, "Cold operating points under the kit's
+       ngspice mode").
+     - CI wall time
+     - CIWALL

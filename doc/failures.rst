@@ -418,3 +418,194 @@ and 4 uV lower (61.823, 78.694 and 55.034 mV). A dc sweep on a 0.1 mV grid at sl
 bench's 30 mismatch samples at tt all solve, in 160 s of CPU for the 31 runs. Still cold: each
 transient's own operating point, the warm start's, and at fast the trim bench's two operating
 points with FF_EN low, which lie too far from the warm start.
+
+Cancellation depth lost to VIN ripple on VREF
+---------------------------------------------
+
+With EN and the soft start in, the trimmed rejection at 1 MHz and 10 mA fell from 79.1 to 64.0 dB
+at tt (trim bench, extracted core), the same in every mismatch sample. We traced it with
+``sweeps/trace_cancellation.py``, which rebuilds the trim bench's deck with one part taken out at a
+time and reads the cancelling path at 1 MHz. The miss is the angle by which the feed-forward part
+of VOUT/VIN misses exact antiphase with the rest. A magnitude-only trim reaches about the FF_EN-low
+rejection plus 20 log10(1/|sin miss|). Run at tt, 10 mA, on the trim bench's cells of 568864e:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 7 10 10 12 12 19
+
+   * - Part taken out
+     - Code
+     - pg/VIN
+     - Miss (deg)
+     - FF_EN low (dB)
+     - Best of 16 (dB)
+     - True null (equivalent code)
+   * - none
+     - 7
+     - 1.059 at -1.5 deg
+     - -4.76
+     - 42.6
+     - 64.0
+     - 64.3 dB at 7.8
+   * - ramp input M3
+     - 7
+     - 1.048 at -1.5 deg
+     - -3.83
+     - 43.1
+     - 65.9
+     - 66.8 dB at 8.1
+   * - shift sources MI, MJ made ideal 2 uA
+     - 5
+     - 1.066 at -0.6 deg
+     - -4.76
+     - 43.2
+     - 64.6
+     - 64.8 dB at 4.3
+   * - whole level shift (plain mirror)
+     - 7
+     - 1.061 at -0.6 deg
+     - -4.04
+     - 42.9
+     - 65.7
+     - 65.8 dB at 6.5
+   * - start clamp's sinks on sum
+     - 7
+     - 1.060 at -1.5 deg
+     - -4.81
+     - 42.5
+     - 63.9
+     - 64.2 dB at 7.7
+   * - core's shutdown switches (shorted)
+     - 7
+     - 1.057 at -1.5 deg
+     - -4.48
+     - 42.6
+     - 64.4
+     - 64.8 dB at 7.8
+   * - pg pull-up and discharge switch
+     - 7
+     - 1.059 at -1.5 deg
+     - -4.76
+     - 42.6
+     - 64.0
+     - 64.3 dB at 7.8
+   * - all of the above
+     - 7
+     - 1.047 at -0.5 deg
+     - -2.65
+     - 43.4
+     - 70.1
+     - 70.1 dB at 6.9
+   * - soft-start amplifier's M2 and ramp clamp gates on an ideal 0.6 V
+     - 9
+     - 1.032 at +0.3 deg
+     - +0.20
+     - 42.5
+     - 80.5
+     - 93.7 dB at 8.6
+
+No listed part moves the cancelling path by more than 1 degree, and the optimum never leaves the
+bank. The loss is VIN ripple on VREF (VREF/VIN -66.3 dB at 1 MHz, -72.4 dB without it). The soft
+start's amplifier forces VREF across its poly string with an lvt pair whose VREF-side device, 10/1,
+has its drain on g, the gate of the ramp's current mirror, which follows VIN. Its overlap
+capacitance injects VIN ripple into VREF's source impedance (10 kOhm and 2 pF in the testbench), and
+the error amplifier passes that to VOUT at another phase. Its own gate alone on an ideal 0.6 V gave
+80.0 dB at code 9; the ramp clamp's gate alone changed nothing. The soft-start pair is now 3/0.3,
+the same W/L with a third of the overlap. In the same trace the earlier figure for ideal shift
+sources (FF_EN low 48.8 dB, optimum at code 0) did not come back: with them ideal the FF_EN-low
+rejection read 43.2 dB and the operating point was unchanged.
+
+With the reworked error amplifier, the trimmed rejection at 27 C and 1.8 V then sat at codes 0 to 3,
+because the matched level shift no longer adds its own share of VIN ripple current to the mirror
+(next entry). R_ff0 went from 23 to 29 bank units, which puts the optimum at codes 7 to 11. The
+layout script's rise placer found no landing for pg or n2 with 26.5 to 28.5 units (53 to 57 base
+units), so 29 bank units it is, and the feedback array has grown from four rows to five. The lead
+capacitor CT was left at 5 x 5: 6 x 6 to 8 x 8 deepened tt and fast (up to 83.8 dB at tt with 8 x 8)
+and lost up to 1.6 dB at slow, which is the corner that binds (trim bench, tt and slow, extracted
+core, one run each outside CI). At slow the code is chosen at 27 C and 1.8 V and held at -20 C and
+1.62 V. In the trace of 568864e the optimum at -20 C and 1.62 V sat four codes above the one chosen
+(code 11 against 7), so there the trim's magnitude error rather than the phase sets the depth.
+
+Error amplifier mirror drains and VIN current
+---------------------------------------------
+
+The level shift added for the soft start fed the mirror's gate node 2 uA from a PMOS on VIN and took
+it out of d1 again through an NMOS mirror fed from a second PMOS on VIN. Only the diode side saw
+that current, so its VIN dependence, and the mismatch of the two paths, went into the output as a
+differential current. It also left the mirror's devices at different drains (d1 at 0.15 to 0.2 V,
+ea_out at 0.3 to 0.75 V), and the output error with no trim grew from 7.4 to 12.3 mV at tt and to
+22.7 mV in the worst of 30 mismatch samples at fast (dc bench, extracted core, CI of af9e3c2).
+
+The shift is now matched. MI1 feeds 2 uA into gn, which MD1 drops by one lvt Vgs onto d1, and MI2
+feeds 2 uA into ea_out, which MD2, four of MD1 at four times its current, drops onto x2, the drain
+of the output-side mirror device. Both mirror devices carry 8 uA and sit at the same drain voltage,
+and both sides of the pair see the same VIN-referred current, which the mirror takes out. The sink
+mirror is gone. The dc bench now reads 2.9, 3.0 and 4.6 mV of error at tt, slow and fast (the
+old 12.2, 10.4 and 15.9 mV, schematic error amplifier, extracted core, one run outside CI).
+
+A first cut with MD2 at 4 x 8/1 lost 16 degrees of loop margin at 10 mA (47 against 63.5 at tt,
+loop bench), because the wide cascodes and MI2's drains loaded ea_out. MD1 and MD2 at 2/0.5 gave
+that back.
+
+Output noise of the error amplifier
+-----------------------------------
+
+The output noise from 10 Hz to 100 kHz read 52.0 uVrms at tt (noise bench, .noise, 10 mA, code 8,
+extracted core). The poly resistors make their 4kTR in this ngspice (resistor_noise deck, ratio
+1.000). The three largest contributors were the error amplifier's 8/4 mirror, MN2 at 28.9 and MN1
+at 25.4 uVrms, and the level shift's NMOS sink mirror, 15.0 uVrms. The output divider gave
+20.0 uVrms and VREF's 10 kOhm source in the testbench 8.1 uVrms, which left about 20 uVrms for the
+error amplifier.
+
+The mirror's flicker noise referred to the input falls with its length, so the mirror is now 16/8.
+The pair is 160/2 (twice the area), the tail 16 uA for more gm, the shift sources eight 2/8 units a
+side for low gm, and the divider's legs 30 units (10 uA, 14.1 uVrms). Recorded attempts (noise
+bench at tt, with the loop bench's margin at 10 mA):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Error amplifier and divider
+     - Noise (uVrms)
+     - Margin at tt (deg)
+   * - matched shift at the old sizes, 5 uA divider
+     - 50.7
+     - 47.1
+   * - mirror 16/8, shift sources 8 x 2/8, 5 uA divider
+     - 34.6
+     - 54.0
+   * - mirror 24/12, same
+     - 32.9
+     - 50.3
+   * - mirror 16/8, tail 16 uA, 10 uA divider
+     - 29.9
+     - 56.8
+   * - same with the pair at 160/2
+     - 27.6
+     - 57.1
+   * - as built (divider capacitor doubled, R_ff0 re-centred)
+     - 26.7
+     - 63.4
+
+The three largest contributors are now MN1 at 11.9 and MN2 at 11.4 uVrms and each divider leg at
+10.0 uVrms. The larger mirror's gate node is slower, which the loop pays for at 1 to 2 MHz; the
+divider's capacitor C1 went to 16 x 32 so that its zero still cancels the vfb pole with the legs at
+half their value and the pair at twice its area.
+
+Mirror gate slow to charge at power-up
+--------------------------------------
+
+With the 16/8 mirror a 1 us supply ramp drew 100 mA at slow (inrush bench, schematic error
+amplifier). Before the bias was ready gn sat at VSS and d1 and ea_out rose to the tail. When run
+rose, MI1's 2 uA needed about half a microsecond to charge the mirror's gates, and ea_out fell,
+pulling pg down with it. A 1/0.5 lvt diode MS from d1 to gn now lets M1's current into the gate
+until the mirror holds d1 down. It is reverse-biased by MD1's Vgs in operation. The same case reads
+20 mA.
+
+Ramp input too weak beside the larger pair
+------------------------------------------
+
+The ramp input M3 was 40/0.5, twice the W/L of the old 80/2 pair. Against the 160/2 pair it had the
+same W/L, and EN rising at fast drew 51 mA at no load (enable bench). M3 is now 56/0.35, twice the
+pair's W/L again, and the same case reads 37 mA. A 80/0.5 device gave 40 mA there.

@@ -7,7 +7,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from datasheet import line_figures, noise_figures, startup_figures  # noqa: E402
+from datasheet import (  # noqa: E402
+    OTHER_GROUP,
+    line_figures,
+    noise_figures,
+    noise_groups,
+    read_noise_raw,
+    startup_figures,
+)
 from measure import MeasureError  # noqa: E402
 
 T = np.linspace(0, 220e-6, 22001)
@@ -66,3 +73,70 @@ def test_noise_without_a_spectrum_fails(tmp_path):
     write_spectrum(tmp_path / "noise_ff_on.txt", freq, np.ones_like(freq))
     with pytest.raises(MeasureError, match="no such file"):
         noise_figures(tmp_path)
+
+
+# noise contributors
+
+MIRROR = "onoise.m.xdut.xreg.xea.xmn1.msky130_fd_pr__nfet_01v8"
+DIVIDER = "onoise_r.xdut.xreg.xpass.xr1[0].x0.rbody"
+SOURCE = "onoise_rref"
+
+
+def noise_raw(path, names, rows, flags="real"):
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def spectrum(mirror, divider, source):
+    total = np.sqrt(np.square(mirror) + np.square(divider) + np.square(source))
+    names = ["frequency", "onoise_spectrum", MIRROR, MIRROR + ".1overf", DIVIDER, DIVIDER + "_thermal",
+             SOURCE, SOURCE + "_thermal"]
+    rows = [[freq, t, m, m, d, d, r, r] for freq, t, m, d, r in zip((10.0, 1e3), total, mirror, divider, source)]
+    return names, rows
+
+
+def test_noise_groups_add_in_power(tmp_path):
+    names, rows = spectrum([40e-9, 4e-9], [30e-9, 30e-9], [1e-9, 2e-9])
+    freq, vectors = read_noise_raw(noise_raw(tmp_path / "noise.raw", names, rows))
+    assert list(freq) == [10.0, 1e3]
+    groups = noise_groups(vectors)
+    assert groups["error amplifier mirror (MN1, MN2)"] == pytest.approx([40e-9, 4e-9])
+    assert groups["output divider (R1, R2)"] == pytest.approx([30e-9, 30e-9])
+    assert groups["VREF source, 10 kOhm (testbench)"] == pytest.approx([1e-9, 2e-9])
+    assert groups[OTHER_GROUP] == pytest.approx([0, 0])
+
+
+def test_noise_groups_refuse_a_lost_or_doubled_source(tmp_path):
+    names, rows = spectrum([40e-9, 4e-9], [30e-9, 30e-9], [1e-9, 2e-9])
+    for row in rows:
+        row[1] *= 1.1
+    _, vectors = read_noise_raw(noise_raw(tmp_path / "high.raw", names, rows))
+    with pytest.raises(MeasureError):
+        noise_groups(vectors)
+    with pytest.raises(MeasureError):
+        noise_groups({"onoise_spectrum": np.ones(2)})
+    with pytest.raises(MeasureError):
+        noise_groups({MIRROR: np.ones(2)})
+
+
+def test_noise_raw_refuses_a_garbled_file(tmp_path):
+    names, rows = spectrum([40e-9, 4e-9], [30e-9, 30e-9], [1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        read_noise_raw(tmp_path / "missing.raw")
+    with pytest.raises(MeasureError):
+        read_noise_raw(noise_raw(tmp_path / "complex.raw", names, rows, flags="complex"))
+    short = noise_raw(tmp_path / "short.raw", names, rows)
+    short.write_text(short.read_text().rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(MeasureError):
+        read_noise_raw(short)
+    text = noise_raw(tmp_path / "word.raw", names, rows).read_text()
+    (tmp_path / "word.raw").write_text(text.replace("3.000000000000000e-08", "x", 1))
+    with pytest.raises(MeasureError):
+        read_noise_raw(tmp_path / "word.raw")

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from benches.measure import best_code, read_wrdata  # noqa: E402
-from benches.datasheet import SUPPLY_OHM  # noqa: E402
+from benches.datasheet import SUPPLY_OHM, noise_groups, read_noise_raw  # noqa: E402
 from benches.search import read_search  # noqa: E402
 
 CONFIG = "signoff/padripple.toml"
@@ -210,10 +210,16 @@ def noise_plot(spec, rows, code):
         total = rows[f"noise_band_ff_{state}"][where]
         label = f"feed-forward {state}, {total:.1f} uV from 10 Hz to 100 kHz"
         axes.loglog(freq, vectors["onoise_spectrum"] * 1e9, label=label, linestyle="-" if state == "on" else "--")
+
+    # contributors, feed-forward on
+    where = where_of(rows, "noise_contributors_regulating")
+    freq, vectors = read_noise_raw(folder(spec, "noise_contributors", where) / "noise_contributors.raw")
+    for label, density in noise_groups(vectors).items():
+        axes.loglog(freq, density * 1e9, label=label, linewidth=0.8, linestyle=":")
     axes.set_xlabel("frequency (Hz)", fontsize=8)
     axes.set_ylabel("output noise (nV/rtHz)", fontsize=8)
-    axes.legend(fontsize=8)
-    title = f"Output noise, small-signal estimate from .noise, tt, 10 mA, code {code}, {NETLIST}"
+    axes.legend(fontsize=6)
+    title = f"Output noise and its contributors, small-signal estimate from .noise, tt, 10 mA, code {code}, {NETLIST}"
     finish(figure, axes, title, "noise_tt.png")
 
 
@@ -224,7 +230,8 @@ def main():
     at = f"code={code}"
     bench, bench_rows = simulate(CONFIG, ["loop", "step"], "sheet-plots-tt", at=at)
     _, resistor_rows = simulate(SHEET, ["resistor_noise"], "sheet-plots-resistor")
-    sheet, sheet_rows = simulate(SHEET, ["load_psrr", "line_step", "startup", "noise"], "sheet-plots-datasheet", at=at)
+    sheet, sheet_rows = simulate(SHEET, ["load_psrr", "line_step", "startup", "noise", "noise_contributors"],
+                                 "sheet-plots-datasheet", at=at)
 
     for corner in CORNERS:
         psrr_plot(trim, corner, codes[corner])
