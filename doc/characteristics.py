@@ -21,9 +21,11 @@ DASH = "—"
 # so the label is set here from the bench instead.
 WHOLE_REGULATOR = {
     "trim", "whole", "whole_logic", "loop", "sa_loop", "dc", "dropout", "step", "iq", "leak", "modes", "loop_code",
-    "sa_loop_code", "shutdown", "enable", "inrush",
+    "sa_loop_code", "shutdown", "enable", "inrush", "noise",
 }
-OTHER_LABELS = {"start": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic"}
+OTHER_LABELS = {
+    "start": "schematic", "resistor_noise": "schematic", "model": "model", "logic": "RTL", "flow": "routed logic",
+}
 
 
 class SheetError(Exception):

@@ -79,13 +79,13 @@ EN is a CMOS input on VIN, buffered by two inverters in the bias block. With EN 
 core is stopped (nb held at VSS, and the start-up stack opened at VIN with sx held at VSS, so
 the injector cannot turn on), pg is pulled to VIN, the VIN/3 divider and R_f's summing end are
 opened, the soft start's reference current is switched off, and VOUT is discharged through about
-1 kOhm. The table gives the shutdown figures at no load (shutdown bench, last CI run, extracted core).
+1 kOhm. The table gives the shutdown figures at no load (shutdown bench, RUNREF, extracted core).
 
 ==========================================  ==========  =========  =========  =========
 Figure                                      Limit       tt         slow       fast
 ==========================================  ==========  =========  =========  =========
 VIN current with EN low, VOUT discharged    1 uA        0.003 uA   0.0007 uA  0.49 uA
-Time from EN falling to VOUT below 0.1 V    5 ms        2.93 ms    3.32 ms    2.67 ms
+Time from EN falling to VOUT below 0.1 V    5 ms        2.91 ms    3.28 ms    2.64 ms
 ==========================================  ==========  =========  =========  =========
 
 Soft start
@@ -98,23 +98,24 @@ conduct before the amplifiers are biased. At run the soft start releases a ramp:
 amplifier forces VREF across 600 kOhm of poly resistor, and an eighth of that 1 uA charges
 9.6 pF of MIM. The error amplifier has a third input on the ramp beside its VREF input and
 follows the lower of the two, and the ramp is clamped 0.5 to 0.8 V above VREF, where that input
-is off and adds no offset. The error amplifier's mirror has a level shift so that its inputs work
-from 0 V, and while the ramp runs a start clamp with a std-Vt pair sinks current from the summing
+is off and adds no offset. The error amplifier's mirror has a level shift, matched on both sides,
+so that its inputs work from 0 V, and a start-up diode that lets the input pair's current charge
+the mirror's gates at power-up. While the ramp runs a start clamp with a std-Vt pair sinks current from the summing
 node if vfb gets ahead of the ramp, because below vfb of about 0.35 V the error amplifier's
 output cannot rise far enough to hold the pass device off. The clamp's tail is cut once the ramp
 is past about 0.6 V.
 
-VOUT rises at about 25 mV/us, so the 1 uF draws 20 to 30 mA. The table gives the figures of the
-enable, inrush and whole benches (last CI run, extracted core).
+VOUT rises at about 25 mV/us, so the 1 uF draws 20 to 40 mA. The table gives the figures of the
+enable, inrush and whole benches (RUNREF, extracted core).
 
 =================================================  ==========  =========  =========  =========
 Figure                                             Limit       tt         slow       fast
 =================================================  ==========  =========  =========  =========
-Peak VIN current, no load, VIN ramp of 1 us        40 mA       24.5 mA    20.5 mA    31.7 mA
-Peak VIN current, no load, VIN ramp of 1 ms        40 mA       17.8 mA    19.6 mA    13.6 mA
-Peak VIN current, no load, EN rising               40 mA       24.5 mA    20.5 mA    31.7 mA
-Time from EN rising to VOUT within 1 %, 10 mA      200 us      74.9 us    86.3 us    64.4 us
-Time from VIN at 1.62 V to VOUT within 1 %, 10 mA  100 us      72.0 us    84.1 us    59.7 us
+Peak VIN current, no load, VIN ramp of 1 us        40 mA       24.3 mA    20.2 mA    28.9 mA
+Peak VIN current, no load, VIN ramp of 1 ms        40 mA       18.1 mA    20.3 mA    13.5 mA
+Peak VIN current, no load, EN rising               40 mA       24.2 mA    20.2 mA    37.4 mA
+Time from EN rising to VOUT within 1 %, 10 mA      200 us      82.0 us    94.0 us    72.3 us
+Time from VIN at 1.62 V to VOUT within 1 %, 10 mA  100 us      79.1 us    91.9 us    67.6 us
 =================================================  ==========  =========  =========  =========
 
 Before the soft start, a 10 us supply ramp at no load drew 177 mA at tt, 108 mA at slow and
@@ -125,7 +126,7 @@ Trim
 
 The code sets the bank in series with the feed-forward resistor. Code 0 gives the largest
 summing gain from ffo and code 15 the smallest. TRIM[3:0] is static, and a change of code moves
-the DC output by at most 1.23 mV (modes bench, fast, extracted core).
+the DC output by at most 1.04 mV (modes bench, fast, RUNREF, extracted core).
 
 Production trim
 ~~~~~~~~~~~~~~~
@@ -146,22 +147,23 @@ one code to the next. If the input ripple of any code stays below the threshold,
 power-on code 8 and raises ``fallback``. doc/trim_logic.rst describes the logic, its parameters
 and its flow.
 
-The search is limited by the regulator's own output noise, about 92 nV/rtHz at 1 MHz (.noise,
-an estimate). With the production parameters (64 windows of 128 us a code, about 135 ms for the
+The search is limited by the regulator's own output noise, about 73 nV/rtHz at 1 MHz (.noise,
+an estimate; the logic's counts were sized for the 92 nV/rtHz of the earlier error amplifier, the
+safe side). With the production parameters (64 windows of 128 us a code, about 135 ms for the
 whole search at a 60 mV test ripple) the logic testbench keeps the chosen code within 0.5 dB of
 the model's best. In the whole-circuit transient at reduced counts, with a 10 mV test ripple,
-trim_search chose codes 7, 11 and 11 at tt, slow and fast, which are the best codes of an AC
-sweep at the same corner, and left 63.6, 65.4 and 64.5 dB of rejection at 1 MHz (whole_logic
-bench, extracted core, CI run of commit af9e3c2, tt read again as the README says).
+trim_search chose codes 8, 12 and 12 at tt, slow and fast, against the best codes 9, 12 and 12
+of an AC sweep at the same corner, and left 70.8, 76.2 and 69.1 dB of rejection at 1 MHz, at most
+0.52 dB below the sweep's best (whole_logic bench, extracted core, RUNREF).
 
 FF_EN
 -----
 
 With FF_EN low, the feed-forward amplifier's sense gate is switched to its fixed level, so ffo
 holds its DC value and carries no ripple. padripple then works as a plain PMOS regulator: the DC
-output is unchanged within 18.2 mV at worst over codes 0, 8 and 15, 0 to 10 mA and the input range
-(modes bench, extracted core), and rejection at 1 MHz falls to about 43 dB at 10 mA (trim bench at
-tt, extracted core), against 64 dB with the path on.
+output is unchanged within 5.9 mV at worst over codes 0, 8 and 15, 0 to 10 mA and the input range
+(modes bench, extracted core), and rejection at 1 MHz falls to about 44 dB at 10 mA (trim bench at
+tt, extracted core), against 71 dB with the path on (RUNREF).
 FF_EN is for tests and for systems whose rail is quiet.
 
 Typical curves
@@ -232,7 +234,7 @@ Layout
 .. image:: plots/ffrc_core.png
 
 The drawn core (feed-forward amplifier, summing amplifier and trim bank, with the two shutdown
-switches) measures 201.4 x 145.4 um (29,272 um2). It is clean in Magic's and KLayout's DRC and matches its schematic in
+switches) measures 201.4 x 145.4 um (29,284 um2). It is clean in Magic's and KLayout's DRC and matches its schematic in
 netgen (``signoff run signoff/ffrc_core.toml``). The input pairs and the sense divider are
 common-centroid, and R_f, R_ff and the bank share one resistor array.
 
@@ -242,10 +244,10 @@ Model
 padripple_model (model/padripple_model.sv) is the regulator's response in real numbers, for
 records too long for the transistors. The model bench fits it at each corner from block runs of
 the transistor regulator. The fit meets the transistors' rejection at 1 MHz, 10 mA and every
-code (within 0.02 dB at the trimmed code), and the model is only judged at 100 kHz and 3 MHz. In
-the schematic runs of the model bench it lands within 0.37, 0.61 and 0.45 dB of the transistors
-there at tt, slow and fast, in Icarus and in Verilator alike. Its pass device's gm and gds follow the current
-from 0.1 to 10 mA, so it also gives the load-step dip: 2.46 against 2.33 mV at tt, 2.35 against
-2.20 mV at slow and 2.76 against 2.78 mV at fast. doc/model_records.rst holds its rejection
+code (within 0.04 dB at the trimmed code), and the model is only judged at 100 kHz and 3 MHz. In
+the model bench of RUNREF it lands within 1.57, 1.30 and 2.82 dB of the transistors there at tt,
+slow and fast, in Icarus and in Verilator alike. Its pass device's gm and gds follow the current
+from 0.1 to 10 mA, so it also gives the load-step dip: 2.24 against 2.18 mV at tt, 2.20 against
+2.10 mV at slow and 3.19 against 2.85 mV at fast. doc/model_records.rst holds its rejection
 against frequency for all 16 codes and over temperature at the trimmed code
 (``make model-records``, model).

@@ -609,3 +609,17 @@ Ramp input too weak beside the larger pair
 The ramp input M3 was 40/0.5, twice the W/L of the old 80/2 pair. Against the 160/2 pair it had the
 same W/L, and EN rising at fast drew 51 mA at no load (enable bench). M3 is now 56/0.35, twice the
 pair's W/L again, and the same case reads 37 mA. A 80/0.5 device gave 40 mA there.
+
+CI time behind the longest transient
+------------------------------------
+
+With the sweeps in transients, the first full CI run of the reworked regulator (cc0c46f, 8 cores)
+still took 1534 s. signoff queues a configuration's runs in the order of its rows, so the three
+whole_logic transients, whose rows come after every locked row, started 530 s into the spec
+check and ran for 593 s, and the faults check then waited 272 s for its longest fault, the model
+bench under ff_load_half_length. Three changes went in. The model bench starts its block and
+reference runs warm, as the trim bench does, which took its block runs from 3.5 to 1 minute at tt
+with every printed figure the same. whole_logic runs at reltol 1e-4 instead of 1e-5, which read the
+same code, 70.753 against 70.7532 dB and a loss of 0.5207 against 0.5207 dB at tt (run alone,
+7.7 minutes). A maximum step of 4 ns instead of 2 ns gave the same figures but saved only 6 %, so
+it was left at 2 ns. And `make signoff` starts the three configurations side by side.

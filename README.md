@@ -39,44 +39,54 @@ follows the lower of VREF and the ramp, so VOUT rises in about 60 us and the 1 u
 
 ffrc_core is drawn (layout/ffrc_core.tcl), and every bench simulates its extraction with
 capacitance. Bias, soft start, error amplifier and pass stage stay schematic. The figures come
-from `signoff run signoff/padripple.toml` in a fresh clone under `.ci/run` of commit 84e7a6f,
-extracted core. The figures in parentheses are those of the CI run before EN and the soft start
-went in (commit 123dc12, extracted core), to show what moved. signoff's own table calls every
-row "schematic", because four of the five blocks are.
+from RUNREF, `signoff run signoff/padripple.toml` in a fresh clone under `.ci/run`, extracted
+core. The figures in parentheses are those of the CI run of 568864e, before the error amplifier
+was reworked, to show what moved. signoff's own table calls every row "schematic", because four
+of the five blocks are.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Rejection at 1 MHz, 10 mA, whole-circuit transient (dB) | at least 40 | 64.2 (79.1) | 59.6 (57.0) | 63.9 (81.6) |
-| Start-up time from VIN at 1.62 V (us) | at most 100 | 72.0 (7.0) | 84.1 (11.8) | 59.7 (5.9) |
-| Rejection at 1 MHz, 10 mA, trimmed code, AC (dB) | at least 40 | 64.0 (79.1) | 59.4 (57.0) | 63.8 (81.5) |
-| Trimmed code | | 7 (8) | 7 (7) | 10 (10) |
-| Rejection at 1 MHz, 10 mismatch samples each trimmed (dB) | at least 40 | 62.6 to 65.2 (73.9 to 87.3) | | |
-| Trimmed code over those samples | | 6 to 10 (6 to 9) | | |
-| Worst rejection 10 Hz to 1 MHz (dB) | at least 40 | 59.3 (63.3) | 53.9 (53.2) | 58.9 (64.3) |
-| Improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 21.4 (35.9) | | |
-| Rejection at 10 MHz, stretch (dB) | at least 30 | 55.5 (54.3) | 55.8 (54.6) | 56.4 (55.0) |
-| Dropout at 10 mA (mV) | at most 300, slow | | 78.7 (84.9) | |
-| Output error, no trim (mV) | at most 30 | 12.3 (7.4) | 10.4 (9.3) | 16.0 (7.0) |
-| Output error, worst of 30 mismatch samples (mV) | at most 30 | 18.9 (13.9) | 17.0 (16.2) | 22.7 (13.1) |
-| Output error with FF_EN low, codes 0, 8, 15 (mV) | at most 30 | 13.7 (8.9) | 11.9 (10.9) | 18.2 (8.5) |
-| DC shift of VOUT over the 16 codes (mV) | at most 3, own limit | 0.43 (0.42) | 0.61 (0.61) | 1.22 (1.23) |
-| Phase margin at 10 mA / 0 mA (deg) | at least 45 | 63.5 / 90.0 (64.7 / 90.0) | 57.4 / 90.0 (57.5 / 90.0) | 66.7 / 90.0 (69.0 / 90.0) |
-| Phase margin at codes 0 and 15, worst (deg) | at least 45 | 58.5 (59.2) | 51.5 (51.3) | 62.0 (64.0) |
-| Load step dip, 0.1 to 10 mA in 1 us (mV) | at most 60 | 2.2 (2.2) | 2.1 (2.1) | 2.8 (2.8) |
-| Quiescent current at no load (uA) | at most 200, tt | 185.6 (179) | | |
-| Summing amplifier phase margin, worst of 0 and 10 mA (deg) | at least 45 | 83.7 (83.3) | 84.3 (83.9) | 85.2 (85.3) |
-| Same at codes 0 and 15, worst (deg) | at least 45 | 81.1 (81.0) | 81.7 (81.5) | 81.9 (82.0) |
+| Rejection at 1 MHz, 10 mA, whole-circuit transient (dB) | at least 40 | 71.5 (64.2) | 61.1 (59.6) | 68.5 (63.9) |
+| Start-up time from VIN at 1.62 V (us) | at most 100 | 79.1 (72.0) | 91.9 (84.1) | 67.6 (59.7) |
+| Rejection at 1 MHz, 10 mA, trimmed code, AC (dB) | at least 40, and 60 of our own | 71.3 (64.0) | 61.1 (59.4) | 68.4 (63.8) |
+| Trimmed code | | 9 (7) | 7 (7) | 11 (10) |
+| Rejection at 1 MHz, 10 mismatch samples each trimmed (dB) | at least 40 | 69.3 to 77.3 (62.6 to 65.2) | | |
+| Trimmed code over those samples | | 7 to 10 (6 to 10) | | |
+| Worst rejection 10 Hz to 1 MHz (dB) | at least 40 | 58.8 (59.3) | 53.2 (53.9) | 58.0 (58.9) |
+| Improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 27.4 (21.4) | | |
+| Rejection at 10 MHz, stretch (dB) | at least 30 | 56.1 (55.5) | 56.2 (55.8) | 56.6 (56.4) |
+| Dropout at 10 mA (mV) | at most 300, slow | | 85.0 (78.7) | |
+| Output error, no trim (mV) | at most 30 | 2.9 (12.3) | 3.0 (10.4) | 4.6 (16.0) |
+| Output error, worst of 30 mismatch samples (mV) | at most 30, and 15 of our own | 10.1 (18.9) | 10.2 (17.0) | 11.2 (22.7) |
+| Output error with FF_EN low, codes 0, 8, 15 (mV) | at most 30 | 4.1 (13.7) | 4.3 (11.9) | 5.9 (18.2) |
+| DC shift of VOUT over the 16 codes (mV) | at most 3, own limit | 0.31 (0.43) | 0.48 (0.61) | 1.04 (1.22) |
+| Output noise 10 Hz to 100 kHz, 10 mA, .noise estimate (uVrms) | at most 30, own limit, tt | 26.7 (52.0) | | |
+| Phase margin at 10 mA / 0 mA (deg) | at least 45 | 63.4 / 89.9 (63.5 / 90.0) | 58.5 / 89.9 (57.4 / 90.0) | 69.6 / 90.0 (66.7 / 90.0) |
+| Phase margin at codes 0 and 15, worst (deg) | at least 45 | 59.7 (58.5) | 53.9 (51.5) | 66.1 (62.0) |
+| Load step dip, 0.1 to 10 mA in 1 us (mV) | at most 60 | 2.2 (2.2) | 2.1 (2.1) | 2.9 (2.8) |
+| Quiescent current at no load (uA) | at most 200, tt | 193.6 (185.6) | | |
+| Summing amplifier phase margin, worst of 0 and 10 mA (deg) | at least 45 | 81.4 (83.7) | 82.3 (84.3) | 81.6 (85.2) |
+| Same at codes 0 and 15, worst (deg) | at least 45 | 79.1 (81.1) | 79.9 (81.7) | 78.8 (81.9) |
 | Bias current after a 1 us and 1 ms ramp, over its operating point | at least 0.95 | 0.9999 | 0.9999 | 1.0000 |
 | Pass device leakage, gate 0.25 V below VIN (uA) | at most 1, fast | | | 0.18 |
 
-The start-up time is now the soft start's, about 60 to 85 us, and the rows that moved by more
-than 3 dB or 10 % did so for two reasons. The rejection at tt and fast lost the deep null that
-the lead capacitor had found on the old core (79 to 82 dB): the core's two new switches and the
-error amplifier's level shift moved the cancelling path's phase, and the trim's 4 % steps now
-leave 64 dB. The output error grew by 2 to 9 mV, because the level shift between the error
-amplifier's mirror gate and d1 gives its two mirror devices different drain voltages
-(doc/failures.rst, "Soft start below the error amplifier's input range"). Every row still holds
-with room.
+Three things moved the figures. The soft start's amplifier had put VIN ripple on VREF through its
+input's overlap capacitance, which cost the cancellation its depth; its pair is now a third of
+the width (doc/failures.rst, "Cancellation depth lost to VIN ripple on VREF", with the trace of
+every part added for EN). The error amplifier's level shift is matched on both sides, so its
+mirror drains sit at one voltage and the output error fell to a quarter. For noise, its mirror
+is 16/8, its pair 160/2, its tail 16 uA and the output divider 10 uA, which costs 8 uA of
+quiescent current. The larger pair needed a larger divider capacitor and a larger ramp input,
+and the bank was re-centred with R_ff0 at 29 bank units. The start-up at slow is 8 us longer,
+because the ramp input now takes the tail from a pair of twice the area.
+
+The output noise is a .noise estimate at tt with FF_EN high, 10 mA and code 8, and includes the
+thermal noise of the testbench's 10 kOhm source on VREF (8.1 uVrms). The largest contributors
+are the error amplifier's mirror (11.9 and 11.4 uVrms for its two devices) and the two legs of
+the output divider (10.0 uVrms each). The kit's poly resistors make 4kTR in this ngspice to
+within 0.1 % (row resistor_thermal_noise).
+
+CI took CIWALL on 8 cores (2472 s before the dc, modes and dropout benches swept in transients).
 
 ### Enable, shutdown and soft start
 
@@ -85,30 +95,29 @@ Project rows in signoff/padripple.toml, from the same CI run (extracted core).
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | VIN current with EN low, VOUT discharged (uA) | at most 1 | 0.003 | 0.0007 | 0.49 |
-| EN falling to VOUT below 0.1 V, no load (ms) | at most 5 | 2.93 | 3.32 | 2.67 |
-| EN rising to VOUT within 1 %, 10 mA (us) | at most 200 | 74.9 | 86.3 | 64.4 |
-| Peak VIN current, no load, VIN ramp of 1 us (mA) | at most 40 | 24.5 | 20.5 | 31.7 |
-| Peak VIN current, no load, VIN ramp of 1 ms (mA) | at most 40 | 17.8 | 19.6 | 13.6 |
-| Peak VIN current, no load, EN rising (mA) | at most 40 | 24.5 | 20.5 | 31.7 |
+| EN falling to VOUT below 0.1 V, no load (ms) | at most 5 | 2.91 | 3.28 | 2.64 |
+| EN rising to VOUT within 1 %, 10 mA (us) | at most 200 | 82.0 | 94.0 | 72.3 |
+| Peak VIN current, no load, VIN ramp of 1 us (mA) | at most 40 | 24.3 | 20.2 | 28.9 |
+| Peak VIN current, no load, VIN ramp of 1 ms (mA) | at most 40 | 18.1 | 20.3 | 13.5 |
+| Peak VIN current, no load, EN rising (mA) | at most 40 | 24.2 | 20.2 | 37.4 |
 | Bias current after EN rises 20 us after a 1 us ramp, over its operating point | at least 0.95 | 0.9999 | 0.9999 | 1.0000 |
 | Start guard released at the end of every start case (flag) | 1 | 1 | 1 | 1 |
 
 Before the soft start, a 10 us supply ramp at no load drew 177 mA of inrush at tt, 108 mA at slow
 and 171 mA at fast (extracted core). The planted faults divider_switch_missing (the VIN/3
-divider's switch left out, 2.96 uA of standby at tt) and soft_start_no_cap (the ramp capacitor
-left out, 182 mA of inrush at tt) are caught by the standby and inrush rows.
+divider's switch left out) and soft_start_no_cap (the ramp capacitor left out) are caught by the
+standby and inrush rows.
 
-At the crossings, with the code still trimmed at 27 C and 1.8 V, rejection at 1 MHz is 59.3 dB
-at ss, 1.98 V, -20 C and 64.5 dB at ff, 1.62 V, 85 C (worst in band 57.7 and 56.0 dB), from
-`signoff run signoff/crossings.toml` on the extracted core. Each block's shortest benches at five
-more crossings are in doc/crossings.rst, made outside CI by `make crossings` before EN and the
-soft start went in; it has not been run again since.
+At the crossings, with the code still trimmed at 27 C and 1.8 V, rejection at 1 MHz is 63.1 dB
+at ss, 1.98 V, -20 C and 67.6 dB at ff, 1.62 V, 85 C (worst in band 54.8 and 56.5 dB), from
+`signoff run signoff/crossings.toml` on the extracted core in the same CI run. Each block's
+shortest benches at five more crossings are in doc/crossings.rst, made outside CI by
+`make crossings`.
 
-The drawn core measures 201.4 x 145.4 um (29,272 um2). In `signoff run signoff/ffrc_core.toml`
-it is clean in Magic's and KLayout's DRC, matches its schematic in netgen, and its summing
-amplifier closes the loop from ea_out to pg at 12.0 MHz (tt), 10.7 MHz (slow) and 11.5 MHz
-(fast) into a stand-in pass gate (a 3.56 pF kit MIM with 10 kOhm), against the 10 MHz that the
-plan asks of it.
+The drawn core measures 201.4 x 145.4 um (29,284 um2). In `signoff run signoff/ffrc_core.toml` it is clean in Magic's
+and KLayout's DRC, matches its schematic in netgen, and its summing amplifier closes the loop from
+ea_out to pg at 12.7 MHz (tt), 11.3 MHz (slow) and 12.3 MHz (fast) into a stand-in pass gate (a 3.56 pF kit MIM with 10 kOhm), against the
+10 MHz that the plan asks of it.
 
 ![The drawn core](doc/plots/ffrc_core.png)
 
@@ -129,15 +138,19 @@ give the same figure to the printed digit.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Trimmed code | | 7 | 7 | 10 |
-| Rejection at 1 MHz, model / transistors (dB) | | 63.94 / 63.96 | 59.41 / 59.42 | 63.80 / 63.83 |
-| Model against transistors at 1 MHz, psrr_error_db (dB) | at most 3 | 0.02 | 0.02 | 0.03 |
-| Rejection at 100 kHz, model / transistors (dB) | | 57.91 / 59.56 | 53.02 / 54.16 | 58.83 / 59.34 |
-| Rejection at 3 MHz, model / transistors (dB) | | 45.07 / 44.93 | 45.24 / 45.56 | 46.43 / 46.04 |
-| Model against transistors at 100 kHz and 3 MHz, psrr_judged_error_db (dB) | at most 3 | 1.65 | 1.14 | 0.51 |
-| Model improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 21.4 | | |
-| Load-step dip, model / transistors (mV) | | 2.38 / 2.28 | 2.24 / 2.12 | 2.66 / 2.69 |
-| Dip ratio, model over transistors | 0.75 to 1.25 | 1.05 | 1.05 | 0.99 |
+| Trimmed code | | 9 | 7 | 11 |
+| Rejection at 1 MHz, model / transistors (dB) | | 71.28 / 71.27 | 61.04 / 61.06 | 68.38 / 68.41 |
+| Model against transistors at 1 MHz, psrr_error_db (dB) | at most 3 | 0.007 | 0.014 | 0.033 |
+| Rejection at 100 kHz, model / transistors (dB) | | 57.35 / 58.92 | 52.36 / 53.26 | 55.66 / 58.48 |
+| Rejection at 3 MHz, model / transistors (dB) | | 48.04 / 48.57 | 48.59 / 49.89 | 51.11 / 49.54 |
+| Model against transistors at 100 kHz and 3 MHz, psrr_judged_error_db (dB) | at most 3 | 1.57 | 1.30 | 2.82 |
+| Model improvement from the feed-forward path at 1 MHz (dB) | at least 15, tt | 27.4 | | |
+| Load-step dip, model / transistors (mV) | | 2.24 / 2.18 | 2.20 / 2.10 | 3.19 / 2.85 |
+| Dip ratio, model over transistors | 0.75 to 1.25 | 1.03 | 1.05 | 1.12 |
+
+The judged error at fast, 2.82 dB at 100 kHz, is close to its 3 dB: there the transistors reject
+more than the model. It was 0.51 dB before the error amplifier was reworked, and the cause has not
+been traced.
 
 Two parts of the model need more than one pole or one operating point. The error amplifier's
 divider and VIN paths share four poles, fitted together to its block sweeps from 10 kHz to
@@ -167,19 +180,18 @@ trim_search acting through d_cosim (Icarus) at reduced counts: 3 settling and 2 
 of one ripple period a code, a 16 MHz clock, a 10 mV test ripple, and a behavioural synchronous
 detector in the testbench. It starts from the regulating operating point, since the soft start
 would put 130 us before the search and the whole bench covers start-up. The figures come from the
-CI run of commit af9e3c2. That run failed at tt only in reading its waveform, where ngspice wrote
-one time point twice (doc/failures.rst); the tt figures are those of the same waveform read again
-with the repeated point dropped.
+same CI run.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Code chosen by trim_search | | 7 | 11 | 11 |
-| Best code of the 16-code AC sweep at the corner | | 7 | 11 | 11 |
-| Rejection at 1 MHz after the search, transient (dB) | at least 40 | 63.6 | 65.4 | 64.5 |
-| AC sweep's best less the rejection after the search (dB) | at most 1 | 0.35 | 0.50 | 0.38 |
+| Code chosen by trim_search | | 8 | 12 | 12 |
+| Best code of the 16-code AC sweep at the corner | | 9 | 12 | 12 |
+| Rejection at 1 MHz after the search, transient (dB) | at least 40 | 70.8 | 76.2 | 69.1 |
+| AC sweep's best less the rejection after the search (dB) | at most 1 | 0.52 | -0.60 | 0.20 |
 
-At slow and fast the code differs from the production trim's 7 and 10, because this sweep runs at
-the corner's own supply and temperature and not at 27 C and 1.8 V.
+At slow and fast the code differs from the production trim's 7 and 11, because this sweep runs at
+the corner's own supply and temperature and not at 27 C and 1.8 V. At slow the transient reads
+0.6 dB above the AC sweep's best, which the row allows.
 
 ## Datasheet and curves
 
@@ -225,15 +237,15 @@ verdict is SIGNOFF OPEN, and the last sign-off line of `make test` starts with
 
 signoff runs ngspice in the kit's mode (`ngbehavior=hsa`), where every operating point and every
 point of a dc sweep starts cold and this regulator's needs gmin stepping, so the dc, modes and
-dropout benches sweep in slow transients from one operating point, and the trim search starts
-its operating points from one solved in a run of its own (doc/failures.rst, "Cold operating
-points under the kit's ngspice mode").
+dropout benches sweep in slow transients from one operating point, and the trim search, the trim
+bench and the model bench start their operating points from one solved in a run of its own
+(doc/failures.rst, "Cold operating points under the kit's ngspice mode").
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics: bias, error_amp, feedforward_amp, summing_amp, trim_bank, pass_stage |
+| xschem/ | leaf schematics: bias, soft_start, error_amp, feedforward_amp, summing_amp, trim_bank, pass_stage |
 | spice/ | ffrc_core and the padripple top, hand-written SPICE |
 | layout/ | the Magic script that draws ffrc_core, and its plot |
 | benches/ | ngspice decks, the trim and whole command benches and their measurement code |
@@ -241,6 +253,6 @@ points under the kit's ngspice mode").
 | flow/ | the OpenROAD flow script, configuration and constraints of trim_search |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | model/ | padripple_model, its testbench, the typical parameters and the records generator |
-| sweeps/ | the crossings and datasheet configurations and the crossings table generator, outside CI |
+| sweeps/ | the crossings and datasheet configurations, the crossings table generator and the trace of the cancelling path, outside CI |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | datasheet, electrical characteristics and their generator, trim logic, model records, design review, design failures, the crossings table and plots |
