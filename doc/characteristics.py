@@ -377,7 +377,7 @@ def render(corners, lines, waiting, command, finished, verdict, extracted, gener
             "The netlist column says what was simulated. In every bench of the whole regulator, ffrc_core",
             "is the extraction of its drawn layout with capacitance, next to the schematics of the bias,",
             "soft start, error amplifier and pass stage, so those rows read *extracted*. The start-up bench of the bias",
-            "simulates the bias schematic alone.",
+            "simulates the bias schematic alone, and the resistor noise deck one poly unit of the kit.",
             "",
         ]
     else:

@@ -79,7 +79,7 @@ EN is a CMOS input on VIN, buffered by two inverters in the bias block. With EN 
 core is stopped (nb held at VSS, and the start-up stack opened at VIN with sx held at VSS, so
 the injector cannot turn on), pg is pulled to VIN, the VIN/3 divider and R_f's summing end are
 opened, the soft start's reference current is switched off, and VOUT is discharged through about
-1 kOhm. The table gives the shutdown figures at no load (shutdown bench, RUNREF, extracted core).
+1 kOhm. The table gives the shutdown figures at no load (shutdown bench, CI run of ad7914a, extracted core).
 
 ==========================================  ==========  =========  =========  =========
 Figure                                      Limit       tt         slow       fast
@@ -106,7 +106,7 @@ output cannot rise far enough to hold the pass device off. The clamp's tail is c
 is past about 0.6 V.
 
 VOUT rises at about 25 mV/us, so the 1 uF draws 20 to 40 mA. The table gives the figures of the
-enable, inrush and whole benches (RUNREF, extracted core).
+enable, inrush and whole benches (CI run of ad7914a, extracted core).
 
 =================================================  ==========  =========  =========  =========
 Figure                                             Limit       tt         slow       fast
@@ -126,7 +126,7 @@ Trim
 
 The code sets the bank in series with the feed-forward resistor. Code 0 gives the largest
 summing gain from ffo and code 15 the smallest. TRIM[3:0] is static, and a change of code moves
-the DC output by at most 1.04 mV (modes bench, fast, RUNREF, extracted core).
+the DC output by at most 1.04 mV (modes bench, fast, CI run of ad7914a, extracted core).
 
 Production trim
 ~~~~~~~~~~~~~~~
@@ -154,7 +154,7 @@ whole search at a 60 mV test ripple) the logic testbench keeps the chosen code w
 the model's best. In the whole-circuit transient at reduced counts, with a 10 mV test ripple,
 trim_search chose codes 8, 12 and 12 at tt, slow and fast, against the best codes 9, 12 and 12
 of an AC sweep at the same corner, and left 70.8, 76.2 and 69.1 dB of rejection at 1 MHz, at most
-0.52 dB below the sweep's best (whole_logic bench, extracted core, RUNREF).
+0.52 dB below the sweep's best (whole_logic bench, extracted core, CI run of ad7914a).
 
 FF_EN
 -----
@@ -163,16 +163,16 @@ With FF_EN low, the feed-forward amplifier's sense gate is switched to its fixed
 holds its DC value and carries no ripple. padripple then works as a plain PMOS regulator: the DC
 output is unchanged within 5.9 mV at worst over codes 0, 8 and 15, 0 to 10 mA and the input range
 (modes bench, extracted core), and rejection at 1 MHz falls to about 44 dB at 10 mA (trim bench at
-tt, extracted core), against 71 dB with the path on (RUNREF).
+tt, extracted core), against 71 dB with the path on (CI run of ad7914a).
 FF_EN is for tests and for systems whose rail is quiet.
 
 Typical curves
 --------------
 
 Every curve is simulated on the extracted core at 10 mA unless the caption says otherwise, with
-the code trimmed at tt (7), and drawn by ``make plots`` (doc/plots/make_plots.py). The runs are
-the trim, loop and step benches of signoff/padripple.toml and the decks of
-sweeps/datasheet.toml, each through ``signoff sim``.
+the code trimmed at tt (9), and drawn by ``make plots`` (doc/plots/make_plots.py) at commit
+93d1e22. The runs are the trim, loop and step benches of signoff/padripple.toml and the decks
+of sweeps/datasheet.toml, each through ``signoff sim``.
 
 .. figure:: plots/psrr_tt.png
 
@@ -184,7 +184,7 @@ sweeps/datasheet.toml, each through ``signoff sim``.
 
 .. figure:: plots/psrr_fast.png
 
-   The same at fast, code 10 (trim bench).
+   The same at fast, code 11 (trim bench).
 
 .. figure:: plots/psrr_codes.png
 
@@ -193,7 +193,7 @@ sweeps/datasheet.toml, each through ``signoff sim``.
 
 .. figure:: plots/psrr_load_tt.png
 
-   Rejection at 1 MHz against load at tt, code 7 (load_psrr deck). The lowest is 64.0 dB at 10 mA.
+   Rejection at 1 MHz against load at tt, code 9 (load_psrr deck). The lowest is 71.3 dB at 10 mA.
 
 .. figure:: plots/loop_tt.png
 
@@ -202,31 +202,33 @@ sweeps/datasheet.toml, each through ``signoff sim``.
 .. figure:: plots/load_step_tt.png
 
    VOUT for a load step of 0.1 to 10 mA and back with 1 us edges, tt (step bench). The dip is
-   2.3 mV.
+   2.2 mV.
 
 .. figure:: plots/line_step_tt.png
 
    VOUT for VIN stepping from 1.62 to 1.98 V in 1 us and back, tt (line_step deck). The peak
-   deviation is 0.44 mV.
+   deviation is 0.45 mV.
 
 .. figure:: plots/startup_tt.png
 
    Start-up as VIN ramps from 0 to 1.8 V in 20 us into 120 Ohm, tt (startup deck), with the VIN
-   current below. VOUT settles within 1 % 72.1 us after VIN passes 1.62 V, with no overshoot,
-   and the supply current peaks at 32.2 mA, of which the load takes up to 10 mA. The short
+   current below. VOUT settles within 1 % 79.3 us after VIN passes 1.62 V, with no overshoot,
+   and the supply current peaks at 31.6 mA, of which the load takes up to 10 mA. The short
    spike near 75 us is the start clamp's tail being cut.
 
 .. figure:: plots/noise_tt.png
 
-   Output noise density with the feed-forward path on and off, tt (noise deck). This is an
-   estimate from the small-signal .noise analysis, since ngspice has no periodic noise analysis
-   and its devices are silent in a transient. The kit's poly resistors were checked to make the
-   thermal noise of 4kTR (resistor_noise deck, within 0.01 %). The density is 429, 114 and
-   99 nV/rtHz at 1 kHz, 100 kHz and 1 MHz, and 52 uV from 10 Hz to 100 kHz, the same with the
-   path off, because the path adds no noise of its own worth counting at the output. The
-   curve includes the 10 kOhm that feeds VREF in the testbench. It was 48 uV before the error
-   amplifier's mirror gained its level shift, whose 2 uA source and sink add to the mirror's
-   own noise (plots run of ``make plots``, extracted core).
+   Output noise density with the feed-forward path on and off, tt (noise deck), and its
+   contributors with the path on (noise_contributors deck, grouped in power, and checked to add
+   up to the total within 1 %). This is an estimate from the small-signal .noise analysis, since
+   ngspice has no periodic noise analysis and its devices are silent in a transient. The kit's
+   poly resistors were checked to make the thermal noise of 4kTR (resistor_noise deck, within
+   0.01 %). The density is 164, 73 and 73 nV/rtHz at 1 kHz, 100 kHz and 1 MHz, and 26.7 uV from
+   10 Hz to 100 kHz, the same with the path off. Below 1 kHz the error amplifier's mirror and
+   level shift dominate, and from 10 kHz to 1 MHz the output divider and the amplifier's pair and
+   mirror share it. The curve includes the 10 kOhm that feeds VREF in the testbench (about
+   26 nV/rtHz at the output). It was 52 uV before the error amplifier was reworked for noise
+   (doc/failures.rst).
 
 Layout
 ------
@@ -234,7 +236,7 @@ Layout
 .. image:: plots/ffrc_core.png
 
 The drawn core (feed-forward amplifier, summing amplifier and trim bank, with the two shutdown
-switches) measures 201.4 x 145.4 um (29,284 um2). It is clean in Magic's and KLayout's DRC and matches its schematic in
+switches) measures 201.4 x 145.3 um (29,272 um2). It is clean in Magic's and KLayout's DRC and matches its schematic in
 netgen (``signoff run signoff/ffrc_core.toml``). The input pairs and the sense divider are
 common-centroid, and R_f, R_ff and the bank share one resistor array.
 
@@ -245,7 +247,7 @@ padripple_model (model/padripple_model.sv) is the regulator's response in real n
 records too long for the transistors. The model bench fits it at each corner from block runs of
 the transistor regulator. The fit meets the transistors' rejection at 1 MHz, 10 mA and every
 code (within 0.04 dB at the trimmed code), and the model is only judged at 100 kHz and 3 MHz. In
-the model bench of RUNREF it lands within 1.57, 1.30 and 2.82 dB of the transistors there at tt,
+the model bench of the CI run of ad7914a it lands within 1.57, 1.30 and 2.82 dB of the transistors there at tt,
 slow and fast, in Icarus and in Verilator alike. Its pass device's gm and gds follow the current
 from 0.1 to 10 mA, so it also gives the load-step dip: 2.24 against 2.18 mV at tt, 2.20 against
 2.10 mV at slow and 3.19 against 2.85 mV at fast. doc/model_records.rst holds its rejection

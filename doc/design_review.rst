@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by working concrete cases through it, and a second set of
 cases came from a later reading of the plan and the specification. This table keeps each finding
 with its failing case, severity, the fix that went in, the bench or run that covers it and where
-it stands now. Every status figure comes from RUNREF, ``signoff run signoff/padripple.toml``
+it stands now. Every status figure comes from the CI run of ad7914a, ``signoff run signoff/padripple.toml``
 (``signoff/crossings.toml`` where noted) with the drawn core extracted and the other blocks from
 their schematics, unless a row names another run.
 
@@ -296,4 +296,5 @@ their schematics, unless a row names another run.
        solved cold in a run of its own (doc/failures.rst, "Cold operating points under the kit's
        ngspice mode").
      - CI wall time
-     - CIWALL
+     - Fixed. The CI run of ad7914a took 1066 s on 8 cores; the longest runs are the three whole_logic
+       transients, about 7 minutes each.

@@ -219,7 +219,7 @@ def noise_plot(spec, rows, code):
     axes.set_xlabel("frequency (Hz)", fontsize=8)
     axes.set_ylabel("output noise (nV/rtHz)", fontsize=8)
     axes.legend(fontsize=6)
-    title = f"Output noise and its contributors, small-signal estimate from .noise, tt, 10 mA, code {code}, {NETLIST}"
+    title = f"Output noise and contributors, .noise estimate, tt, 10 mA, code {code}, {NETLIST}"
     finish(figure, axes, title, "noise_tt.png")
 
 

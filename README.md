@@ -39,7 +39,7 @@ follows the lower of VREF and the ramp, so VOUT rises in about 60 us and the 1 u
 
 ffrc_core is drawn (layout/ffrc_core.tcl), and every bench simulates its extraction with
 capacitance. Bias, soft start, error amplifier and pass stage stay schematic. The figures come
-from RUNREF, `signoff run signoff/padripple.toml` in a fresh clone under `.ci/run`, extracted
+from the CI run of ad7914a, `signoff run signoff/padripple.toml` in a fresh clone under `.ci/run`, extracted
 core. The figures in parentheses are those of the CI run of 568864e, before the error amplifier
 was reworked, to show what moved. signoff's own table calls every row "schematic", because four
 of the five blocks are.
@@ -86,7 +86,7 @@ are the error amplifier's mirror (11.9 and 11.4 uVrms for its two devices) and t
 the output divider (10.0 uVrms each). The kit's poly resistors make 4kTR in this ngspice to
 within 0.1 % (row resistor_thermal_noise).
 
-CI took CIWALL on 8 cores (2472 s before the dc, modes and dropout benches swept in transients).
+CI took 1066 s (17.8 minutes) for that run on 8 cores (2472 s before the dc, modes and dropout benches swept in transients).
 
 ### Enable, shutdown and soft start
 
@@ -112,9 +112,9 @@ At the crossings, with the code still trimmed at 27 C and 1.8 V, rejection at 1 
 at ss, 1.98 V, -20 C and 67.6 dB at ff, 1.62 V, 85 C (worst in band 54.8 and 56.5 dB), from
 `signoff run signoff/crossings.toml` on the extracted core in the same CI run. Each block's
 shortest benches at five more crossings are in doc/crossings.rst, made outside CI by
-`make crossings`.
+`make crossings` at commit 93d1e22, with no miss.
 
-The drawn core measures 201.4 x 145.4 um (29,284 um2). In `signoff run signoff/ffrc_core.toml` it is clean in Magic's
+The drawn core measures 201.4 x 145.3 um (29,272 um2). In `signoff run signoff/ffrc_core.toml` it is clean in Magic's
 and KLayout's DRC, matches its schematic in netgen, and its summing amplifier closes the loop from
 ea_out to pg at 12.7 MHz (tt), 11.3 MHz (slow) and 12.3 MHz (fast) into a stand-in pass gate (a 3.56 pF kit MIM with 10 kOhm), against the
 10 MHz that the plan asks of it.
