@@ -8,7 +8,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, first_crossing, read_wrdata, settling_time, time_mean, value_at  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError,
+    first_crossing,
+    read_ascii_raw,
+    read_wrdata,
+    settling_time,
+    time_mean,
+    value_at,
+)
 
 VOUT_RANGE = (1.1, 1.3)
 LEVEL_WINDOW_S = 5e-6
@@ -27,7 +35,7 @@ SETTLE_FRACTION = 0.01
 # noise.sp
 NOISE_POINTS_HZ = {"1k": 1e3, "100k": 1e5, "1meg": 1e6}
 
-# noise_contributors.sp: the datasheet's groups, first match wins
+# noise.sp contributors: the datasheet's groups, first match wins
 NOISE_GROUPS = (
     ("error amplifier mirror (MN1, MN2)", re.compile(r"\.xea\.xmn\d\.")),
     ("error amplifier pair (M1, M2)", re.compile(r"\.xea\.xm[12]\.")),
@@ -96,35 +104,10 @@ def noise_figures(folder):
 
 def read_noise_raw(path):
     """Return (frequency, {vector: values}) from the ASCII raw file of one real .noise spectrum."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as err:
-        raise MeasureError(f"{path}: cannot read ({err})") from None
-    header = {}
-    for line in lines:
-        if line in ("Variables:", "Values:"):
-            break
-        name, _, value = line.partition(":")
-        header[name.strip()] = value.strip()
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:", start)
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path}: not an ngspice ASCII raw file") from None
-    if header.get("Flags") != "real" or points < 2:
-        raise MeasureError(f"{path}: not a real spectrum of two points or more")
-    names = [line.split()[1] if len(line.split()) >= 2 else "" for line in lines[start:values_at]]
-    fields = " ".join(lines[values_at + 1:]).split()
-    if len(names) != count or names[0] != "frequency" or len(fields) != points * (count + 1):
-        raise MeasureError(f"{path}: {len(names)} variables and {len(fields)} fields for {count} by {points}")
-    try:
-        table = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
+    variables, table = read_ascii_raw(path)
+    names = [name for name, _ in variables]
+    if len(table) < 2 or names[0] != "frequency":
+        raise MeasureError(f"{path}: not a spectrum of two points or more against frequency")
     return table[:, 0], {name: table[:, index] for index, name in enumerate(names) if index}
 
 

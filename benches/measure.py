@@ -16,6 +16,42 @@ class MeasureError(ValueError):
     """Raised when an input cannot give a trustworthy figure."""
 
 
+def read_ascii_raw(path):
+    """Return ([(name, kind)], values) from an ngspice ASCII raw file of real vectors, values by point and variable."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasureError(f"{path}: cannot read ({err})") from None
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        name, _, value = line.partition(":")
+        header[name.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:", start)
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file with its counts and sections") from None
+    if header.get("Flags") != "real" or count < 1 or points < 1:
+        raise MeasureError(f"{path}: not real vectors ({count} variables, {points} points, {header.get('Flags')!r})")
+    variables = [line.split() for line in lines[start:values_at]]
+    fields = " ".join(lines[values_at + 1:]).split()
+    if len(variables) != count or any(len(entry) < 3 for entry in variables) or len(fields) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(variables)} variables and {len(fields)} fields for {count} by {points}")
+    try:
+        table = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return [(entry[1], entry[2]) for entry in variables], table
+
+
 # Input checks
 
 def _vector(values, label, complex_ok=False):

@@ -16,7 +16,6 @@ from benches.search import (  # noqa: E402
     LOAD_A,
     RIPPLE_HZ,
     ROOT,
-    WARM_TOLERANCE,
     SimulationError,
     bench_deck,
     check_regulation,
@@ -118,8 +117,7 @@ def load_labels():
 def blocks_deck(corner, code, nodesets=None):
     """Operating point, then VIN and load-current runs: a wide sweep at code, 1 MHz at every code, FF_EN high and
     low, and the pass device at lower loads. nodesets come from warm_start(corner, at_corner=True)."""
-    steps = [WARM_TOLERANCE] if nodesets else []
-    steps += [
+    steps = [
         op_check("blocks"),
         "let model_vin = v(VIN)",
         "let model_vout = v(VOUT)",
@@ -150,13 +148,12 @@ def blocks_deck(corner, code, nodesets=None):
         code,
         True,
         "\n".join(steps),
-        extra=nodesets or "",
-        nodeset=nodesets is None,
+        warm=nodesets,
     )
 
 
 def reference_deck(corner, code, nodesets=None):
-    steps = [WARM_TOLERANCE] if nodesets else []
+    steps = []
     for ff_on in (True, False):
         label = "ff_on" if ff_on else "ff_off"
         steps += [pin_alters(ff_on=ff_on), op_check(label), REFERENCE_SWEEP, f"wrdata reference_{label}.txt v(VIN) v(VOUT)"]
@@ -170,8 +167,7 @@ def reference_deck(corner, code, nodesets=None):
         code,
         True,
         "\n".join(steps),
-        extra=nodesets or "",
-        nodeset=nodesets is None,
+        warm=nodesets,
     )
 
 

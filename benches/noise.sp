@@ -1,4 +1,4 @@
-* padripple output noise density from .noise, feed-forward path on and off, 10 mA, trimmed code
+* padripple output noise density and its sources from .noise, feed-forward path on and off, 10 mA, trimmed code
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply VIN 0.1
@@ -79,6 +79,14 @@ setplot noise1
 wrdata noise_ff_on.txt onoise_spectrum
 setplot noise5
 wrdata noise_ff_off.txt onoise_spectrum
+
+* every noise source's own spectrum with the path on, for the datasheet's contributors
+alter rup_ff_en r = 1k
+alter rdown_ff_en r = 1e12
+noise v(VOUT) vsupply dec 10 10 10meg 1
+setplot noise9
+set filetype=ascii
+write noise_contributors.raw all
 .endc
 
 .end

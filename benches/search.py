@@ -124,14 +124,18 @@ def pin_alters(code=None, ff_on=None):
 
 # Decks
 
-def bench_deck(corner, title, supply, load, code, ff_on, control, extra="", nodeset=True, pins=None):
+def bench_deck(corner, title, supply, load, code, ff_on, control, extra="", nodeset=True, pins=None, warm=None):
     """Return a deck of padripple in its bench, with the supply source lines, load and .control body given.
 
-    pins replaces the resistors that tie the logic pins for code and ff_on.
+    pins replaces the resistors that tie the logic pins for code and ff_on. warm, the nodeset lines
+    of warm_start, replaces the bias core's nodeset and comes with WARM_TOLERANCE.
     """
     # The bias core has a zero-current state, so the operating point is steered off it.
     # A transient with uic would start from the nodeset, so it goes without.
     steering = f"\n{NODESET}\n" if nodeset else ""
+    if warm:
+        steering = f"\n{warm}\n"
+        control = f"{WARM_TOLERANCE}\n{control}"
     return f"""* {title}
 .include "{corner.header}"
 .include "{corner.netlist}"
@@ -282,49 +286,16 @@ def read_operating_point(path):
 
     Branch currents and the devices' own inner nodes (names with #) are left out.
     """
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise measure.MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as err:
-        raise measure.MeasureError(f"{path}: cannot read ({err})") from None
-    header = {}
-    for line in lines:
-        if line.startswith("Variables:") or line.startswith("Values:"):
-            break
-        name, _, value = line.partition(":")
-        header[name.strip()] = value.strip()
-    else:
-        raise measure.MeasureError(f"{path}: not an ngspice raw file")
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise measure.MeasureError(f"{path}: no variable or point count") from None
-    if points != 1 or header.get("Flags") != "real" or count < 1:
-        raise measure.MeasureError(f"{path}: not one real operating point ({points} points, {header.get('Flags')!r})")
-    try:
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:", start)
-    except ValueError:
-        raise measure.MeasureError(f"{path}: no Variables or Values section") from None
-    variables = [line.split() for line in lines[start:values_at]]
-    fields = " ".join(lines[values_at + 1 :]).split()
-    if len(variables) != count or any(len(entry) != 3 for entry in variables) or len(fields) != count + 1:
-        raise measure.MeasureError(f"{path}: {len(variables)} variables and {len(fields)} fields for {count}")
+    variables, table = measure.read_ascii_raw(path)
+    if len(table) != 1:
+        raise measure.MeasureError(f"{path}: {len(table)} points, not one operating point")
     voltages = {}
-    for (_, name, kind), text in zip(variables, fields[1:]):
-        try:
-            value = float(text)
-        except ValueError:
-            raise measure.MeasureError(f"{path}: {name} reads {text!r}") from None
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{path}: {name} is {value}")
+    for (name, kind), value in zip(variables, table[0]):
         if kind != "voltage" or "#" in name:
             continue
         if not (name.startswith("v(") and name.endswith(")")):
             raise measure.MeasureError(f"{path}: voltage named {name!r}")
-        voltages[name[2:-1]] = value
+        voltages[name[2:-1]] = float(value)
     if not voltages:
         raise measure.MeasureError(f"{path}: no node voltages")
     return voltages
@@ -355,8 +326,7 @@ def search_deck(corner, at_corner=False, nodesets=None):
     With at_corner, the sweep runs at the corner's own supply and temperature. nodesets (from
     warm_start at the same place) replace the bias core's nodeset.
     """
-    steps = [WARM_TOLERANCE] if nodesets else []
-    steps += [] if at_corner else [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
+    steps = [] if at_corner else [f"option temp={SEARCH_TEMP}", f"alter vsupply dc={SEARCH_VDD}"]
     where = "the corner's supply and temperature" if at_corner else f"{SEARCH_TEMP} C and {SEARCH_VDD} V"
     for code in measure.CODES:
         steps += [
@@ -374,8 +344,7 @@ def search_deck(corner, at_corner=False, nodesets=None):
         POWER_ON_CODE,
         True,
         "\n".join(steps),
-        extra=nodesets or "",
-        nodeset=nodesets is None,
+        warm=nodesets,
     )
 
 

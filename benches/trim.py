@@ -10,7 +10,6 @@ from benches import measure  # noqa: E402
 from benches.search import (  # noqa: E402
     LOAD_A,
     RIPPLE_HZ,
-    WARM_TOLERANCE,
     SimulationError,
     bench_deck,
     check_regulation,
@@ -55,7 +54,7 @@ def op_labels():
 
 def corner_deck(corner, code, nodesets=None):
     """Return the deck of rejection and bank gain at the corner; nodesets from warm_start(corner, at_corner=True)."""
-    steps = [WARM_TOLERANCE] if nodesets else []
+    steps = []
     for ff_on in (True, False):
         steps += [
             pin_alters(ff_on=ff_on),
@@ -79,8 +78,7 @@ def corner_deck(corner, code, nodesets=None):
         code,
         True,
         "\n".join(steps),
-        extra=nodesets or "",
-        nodeset=nodesets is None,
+        warm=nodesets,
     )
 
 

@@ -148,7 +148,7 @@ power-on code 8 and raises ``fallback``. doc/trim_logic.rst describes the logic,
 and its flow.
 
 The search is limited by the regulator's own output noise, about 73 nV/rtHz at 1 MHz (.noise,
-an estimate; the logic's counts were sized for the 92 nV/rtHz of the earlier error amplifier, the
+an estimate, plots run of 93d1e22, extracted core; the logic's counts were sized for the 92 nV/rtHz of the earlier error amplifier, the
 safe side). With the production parameters (64 windows of 128 us a code, about 135 ms for the
 whole search at a 60 mV test ripple) the logic testbench keeps the chosen code within 0.5 dB of
 the model's best. In the whole-circuit transient at reduced counts, with a 10 mV test ripple,
@@ -219,7 +219,7 @@ of sweeps/datasheet.toml, each through ``signoff sim``.
 .. figure:: plots/noise_tt.png
 
    Output noise density with the feed-forward path on and off, tt (noise deck), and its
-   contributors with the path on (noise_contributors deck, grouped in power, and checked to add
+   contributors with the path on (the same deck, grouped in power, and checked to add
    up to the total within 1 %). This is an estimate from the small-signal .noise analysis, since
    ngspice has no periodic noise analysis and its devices are silent in a transient. The kit's
    poly resistors were checked to make the thermal noise of 4kTR (resistor_noise deck, within
@@ -250,6 +250,6 @@ code (within 0.04 dB at the trimmed code), and the model is only judged at 100 k
 the model bench of the CI run of ad7914a it lands within 1.57, 1.30 and 2.82 dB of the transistors there at tt,
 slow and fast, in Icarus and in Verilator alike. Its pass device's gm and gds follow the current
 from 0.1 to 10 mA, so it also gives the load-step dip: 2.24 against 2.18 mV at tt, 2.20 against
-2.10 mV at slow and 3.19 against 2.85 mV at fast. doc/model_records.rst holds its rejection
+2.10 mV at slow and 3.19 against 2.85 mV at fast (transistors with the extracted core). doc/model_records.rst holds its rejection
 against frequency for all 16 codes and over temperature at the trimmed code
 (``make model-records``, model).

@@ -286,7 +286,7 @@ their schematics, unless a row names another run.
      - project rows output_noise (at most 30 uVrms at tt) and resistor_thermal_noise; fault
        ea_mirror_quarter_area
      - Fixed. 26.7 uVrms at tt, with the divider's poly at 1.000 of 4kTR; the mirror at a quarter
-       of its area reads 34.5 uVrms and is caught.
+       of its area reads 34.5 uVrms in the faults check and is caught.
    * - 29
      - CI took 2472 s. Under the kit's ngspice mode every dc point and every op started cold and
        went through gmin stepping.

@@ -427,7 +427,8 @@ at tt (trim bench, extracted core), the same in every mismatch sample. We traced
 ``sweeps/trace_cancellation.py``, which rebuilds the trim bench's deck with one part taken out at a
 time and reads the cancelling path at 1 MHz. The miss is the angle by which the feed-forward part
 of VOUT/VIN misses exact antiphase with the rest. A magnitude-only trim reaches about the FF_EN-low
-rejection plus 20 log10(1/|sin miss|). Run at tt, 10 mA, on the trim bench's cells of 568864e:
+rejection plus 20 log10(1/|sin miss|). Run at tt, 10 mA, on the trim bench's cells of 568864e
+(extracted core, plain ngspice through the script, outside CI):
 
 .. list-table::
    :header-rows: 1
@@ -515,16 +516,24 @@ the same W/L with a third of the overlap. In the same trace the earlier figure f
 sources (FF_EN low 48.8 dB, optimum at code 0) did not come back: with them ideal the FF_EN-low
 rejection read 43.2 dB and the operating point was unchanged.
 
-With the reworked error amplifier, the trimmed rejection at 27 C and 1.8 V then sat at codes 0 to 3,
-because the matched level shift no longer adds its own share of VIN ripple current to the mirror
-(next entry). R_ff0 went from 23 to 29 bank units, which puts the optimum at codes 7 to 11. The
+With the reworked error amplifier, the trimmed rejection at 27 C and 1.8 V sat at codes 0 to 3
+(trim bench through ``signoff sim``, extracted core, outside CI), because the matched level shift
+no longer adds its own share of VIN ripple current to the mirror (next entry). R_ff0 went from 23
+to 29 bank units, which puts the optimum at codes 7 to 11 (CI run of ad7914a, extracted core). The
 layout script's rise placer found no landing for pg or n2 with 26.5 to 28.5 units (53 to 57 base
-units), so 29 bank units it is, and the feedback array has grown from four rows to five. The lead
+units). 26 bank units built but left slow at 59.3 dB (trim bench, extracted core, outside CI), so
+29 bank units it is, and the feedback array has grown from four rows to five. The lead
 capacitor CT was left at 5 x 5: 6 x 6 to 8 x 8 deepened tt and fast (up to 83.8 dB at tt with 8 x 8)
 and lost up to 1.6 dB at slow, which is the corner that binds (trim bench, tt and slow, extracted
 core, one run each outside CI). At slow the code is chosen at 27 C and 1.8 V and held at -20 C and
 1.62 V. In the trace of 568864e the optimum at -20 C and 1.62 V sat four codes above the one chosen
 (code 11 against 7), so there the trim's magnitude error rather than the phase sets the depth.
+
+The same trace on the reworked regulator (the trim bench's cells of cc0c46f, whose netlists equal
+those of ad7914a, extracted core, outside CI) reads 71.3 dB at code 9 with a miss of -2.3 degrees
+and VREF/VIN at -68.3 dB. Taking out the ramp input would give 78.7 dB, moving the soft start's
+gates off VREF 75.9 dB, and taking out the matched level shift 67.4 dB, so the shift now adds to
+the depth. The other parts move it by under 1.2 dB.
 
 Error amplifier mirror drains and VIN current
 ---------------------------------------------
@@ -540,18 +549,18 @@ The shift is now matched. MI1 feeds 2 uA into gn, which MD1 drops by one lvt Vgs
 feeds 2 uA into ea_out, which MD2, four of MD1 at four times its current, drops onto x2, the drain
 of the output-side mirror device. Both mirror devices carry 8 uA and sit at the same drain voltage,
 and both sides of the pair see the same VIN-referred current, which the mirror takes out. The sink
-mirror is gone. The dc bench now reads 2.9, 3.0 and 4.6 mV of error at tt, slow and fast (the
-old 12.2, 10.4 and 15.9 mV, schematic error amplifier, extracted core, one run outside CI).
+mirror is gone. The dc bench now reads 2.9, 3.0 and 4.6 mV of error at tt, slow and fast (CI run of
+ad7914a, extracted core), against 12.2, 10.4 and 15.9 mV before (the same bench on 568864e).
 
 A first cut with MD2 at 4 x 8/1 lost 16 degrees of loop margin at 10 mA (47 against 63.5 at tt,
-loop bench), because the wide cascodes and MI2's drains loaded ea_out. MD1 and MD2 at 2/0.5 gave
-that back.
+loop bench through ``signoff sim``, extracted core, outside CI), because the wide cascodes and
+MI2's drains loaded ea_out. MD1 and MD2 at 2/0.5 gave that back.
 
 Output noise of the error amplifier
 -----------------------------------
 
 The output noise from 10 Hz to 100 kHz read 52.0 uVrms at tt (noise bench, .noise, 10 mA, code 8,
-extracted core). The poly resistors make their 4kTR in this ngspice (resistor_noise deck, ratio
+extracted core, the netlists of 568864e, with each source integrated on its own, outside CI). The poly resistors make their 4kTR in this ngspice (resistor_noise deck, ratio
 1.000). The three largest contributors were the error amplifier's 8/4 mirror, MN2 at 28.9 and MN1
 at 25.4 uVrms, and the level shift's NMOS sink mirror, 15.0 uVrms. The output divider gave
 20.0 uVrms and VREF's 10 kOhm source in the testbench 8.1 uVrms, which left about 20 uVrms for the
@@ -560,7 +569,8 @@ error amplifier.
 The mirror's flicker noise referred to the input falls with its length, so the mirror is now 16/8.
 The pair is 160/2 (twice the area), the tail 16 uA for more gm, the shift sources eight 2/8 units a
 side for low gm, and the divider's legs 30 units (10 uA, 14.1 uVrms). Recorded attempts (noise
-bench at tt, with the loop bench's margin at 10 mA):
+bench at tt, with the loop bench's margin at 10 mA, both through ``signoff sim`` on the extracted
+core outside CI, and the last row from the CI run of ad7914a):
 
 .. list-table::
    :header-rows: 1
@@ -589,26 +599,27 @@ bench at tt, with the loop bench's margin at 10 mA):
      - 63.4
 
 The three largest contributors are now MN1 at 11.9 and MN2 at 11.4 uVrms and each divider leg at
-10.0 uVrms. The larger mirror's gate node is slower, which the loop pays for at 1 to 2 MHz; the
+10.0 uVrms (the same kind of run on the netlists of ad7914a, outside CI). The larger mirror's gate node is slower, which the loop pays for at 1 to 2 MHz; the
 divider's capacitor C1 went to 16 x 32 so that its zero still cancels the vfb pole with the legs at
 half their value and the pair at twice its area.
 
 Mirror gate slow to charge at power-up
 --------------------------------------
 
-With the 16/8 mirror a 1 us supply ramp drew 100 mA at slow (inrush bench, schematic error
-amplifier). Before the bias was ready gn sat at VSS and d1 and ea_out rose to the tail. When run
+With the 16/8 mirror a 1 us supply ramp drew 100 mA at slow (inrush bench through ``signoff sim``,
+extracted core, outside CI). Before the bias was ready gn sat at VSS and d1 and ea_out rose to the tail. When run
 rose, MI1's 2 uA needed about half a microsecond to charge the mirror's gates, and ea_out fell,
 pulling pg down with it. A 1/0.5 lvt diode MS from d1 to gn now lets M1's current into the gate
 until the mirror holds d1 down. It is reverse-biased by MD1's Vgs in operation. The same case reads
-20 mA.
+20.2 mA (CI run of ad7914a, extracted core).
 
 Ramp input too weak beside the larger pair
 ------------------------------------------
 
 The ramp input M3 was 40/0.5, twice the W/L of the old 80/2 pair. Against the 160/2 pair it had the
-same W/L, and EN rising at fast drew 51 mA at no load (enable bench). M3 is now 56/0.35, twice the
-pair's W/L again, and the same case reads 37 mA. A 80/0.5 device gave 40 mA there.
+same W/L, and EN rising at fast drew 51 mA at no load (enable bench through ``signoff sim``,
+extracted core, outside CI). M3 is now 56/0.35, twice the pair's W/L again, and the same case reads
+37.4 mA (CI run of ad7914a). A 80/0.5 device gave 40.3 mA there (outside CI).
 
 CI time behind the longest transient
 ------------------------------------
@@ -620,6 +631,17 @@ check and ran for 593 s, and the faults check then waited 272 s for its longest 
 bench under ff_load_half_length. Three changes went in. The model bench starts its block and
 reference runs warm, as the trim bench does, which took its block runs from 3.5 to 1 minute at tt
 with every printed figure the same. whole_logic runs at reltol 1e-4 instead of 1e-5, which read the
-same code, 70.753 against 70.7532 dB and a loss of 0.5207 against 0.5207 dB at tt (run alone,
-7.7 minutes). A maximum step of 4 ns instead of 2 ns gave the same figures but saved only 6 %, so
+same code, 70.753 against 70.7532 dB and a loss of 0.5207 against 0.5207 dB at tt (extracted core,
+run alone outside CI in 7.7 minutes, against the CI run of cc0c46f). A maximum step of 4 ns instead of 2 ns gave the same figures but saved only 6 %, so
 it was left at 2 ns. And `make signoff` starts the three configurations side by side.
+
+Fault patches against the re-centred core
+-----------------------------------------
+
+The first CI run of the reworked regulator (cc0c46f) failed its faults check: the patch of
+divider_switch_missing removed the switch's block from the layout script and sent the divider's
+foot to VSS through a new rise, and with R_ff0 at 29 bank units that rise found no landing ("no
+clear landing for VSS"), so the fault's build failed, which is no catch. The patch now leaves the
+foot's wire where it was and runs it straight to the switch's old VSS landing. The copy builds and
+reads 4.4 uA of standby current at tt and 5.8 uA at fast (faults check of the CI run of bd5f255,
+extracted core), so the standby row still catches it. The sa_no_cf patch needed its context lines moved to the new R_ff0 lines.

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import search, trim, whole  # noqa: E402
+from benches import model, search, trim, whole  # noqa: E402
 from benches.measure import MeasureError  # noqa: E402
 from benches.search import Corner, SimulationError  # noqa: E402
 
@@ -166,13 +166,15 @@ def test_warm_start_deck_solves_and_writes_the_search_point():
 
 def test_decks_take_warm_start_nodesets_in_place_of_the_bias_nodeset():
     nodesets = ".nodeset v(vout)=1.2\n.nodeset v(xdut.xreg.pg)=1.1"
-    for deck in (search.search_deck(CORNER, nodesets=nodesets), trim.corner_deck(CORNER, 8, nodesets)):
+    warm = (search.search_deck(CORNER, nodesets=nodesets), trim.corner_deck(CORNER, 8, nodesets),
+            model.blocks_deck(CORNER, 8, nodesets), model.reference_deck(CORNER, 8, nodesets))
+    for deck in warm:
         assert nodesets in deck and search.NODESET not in deck
         assert deck.index(nodesets) < deck.index(".control")
         # started warm, Newton's method is held to a tighter reltol before the first operating point
         assert deck.index("option reltol=1e-4 vntol=1e-8\n") < deck.index("\nop\n")
-    for deck in (search.search_deck(CORNER), trim.corner_deck(CORNER, 8)):
-        assert "reltol" not in deck
+    for deck in (search.search_deck(CORNER), trim.corner_deck(CORNER, 8), model.blocks_deck(CORNER, 8)):
+        assert "reltol" not in deck and search.NODESET in deck
     assert search.search_deck(CORNER, True, nodesets).count("option temp") == 0
 
 

@@ -212,8 +212,7 @@ def noise_plot(spec, rows, code):
         axes.loglog(freq, vectors["onoise_spectrum"] * 1e9, label=label, linestyle="-" if state == "on" else "--")
 
     # contributors, feed-forward on
-    where = where_of(rows, "noise_contributors_regulating")
-    freq, vectors = read_noise_raw(folder(spec, "noise_contributors", where) / "noise_contributors.raw")
+    freq, vectors = read_noise_raw(base / "noise_contributors.raw")
     for label, density in noise_groups(vectors).items():
         axes.loglog(freq, density * 1e9, label=label, linewidth=0.8, linestyle=":")
     axes.set_xlabel("frequency (Hz)", fontsize=8)
@@ -230,8 +229,7 @@ def main():
     at = f"code={code}"
     bench, bench_rows = simulate(CONFIG, ["loop", "step"], "sheet-plots-tt", at=at)
     _, resistor_rows = simulate(SHEET, ["resistor_noise"], "sheet-plots-resistor")
-    sheet, sheet_rows = simulate(SHEET, ["load_psrr", "line_step", "startup", "noise", "noise_contributors"],
-                                 "sheet-plots-datasheet", at=at)
+    sheet, sheet_rows = simulate(SHEET, ["load_psrr", "line_step", "startup", "noise"], "sheet-plots-datasheet", at=at)
 
     for corner in CORNERS:
         psrr_plot(trim, corner, codes[corner])

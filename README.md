@@ -83,7 +83,8 @@ because the ramp input now takes the tail from a pair of twice the area.
 The output noise is a .noise estimate at tt with FF_EN high, 10 mA and code 8, and includes the
 thermal noise of the testbench's 10 kOhm source on VREF (8.1 uVrms). The largest contributors
 are the error amplifier's mirror (11.9 and 11.4 uVrms for its two devices) and the two legs of
-the output divider (10.0 uVrms each). The kit's poly resistors make 4kTR in this ngspice to
+the output divider (10.0 uVrms each), from a .noise run that integrates each source on its own
+(tt, extracted core, the netlists of ad7914a, run outside CI). The kit's poly resistors make 4kTR in this ngspice to
 within 0.1 % (row resistor_thermal_noise).
 
 CI took 1066 s (17.8 minutes) for that run on 8 cores (2472 s before the dc, modes and dropout benches swept in transients).
