@@ -108,15 +108,18 @@ is past about 0.6 V.
 VOUT rises at about 25 mV/us, so the 1 uF draws 20 to 40 mA. The table gives the figures of the
 enable, inrush and whole benches (CI run of ad7914a, extracted core).
 
-=================================================  ==========  =========  =========  =========
-Figure                                             Limit       tt         slow       fast
-=================================================  ==========  =========  =========  =========
-Peak VIN current, no load, VIN ramp of 1 us        40 mA       24.3 mA    20.2 mA    28.9 mA
-Peak VIN current, no load, VIN ramp of 1 ms        40 mA       18.1 mA    20.3 mA    13.5 mA
-Peak VIN current, no load, EN rising               40 mA       24.2 mA    20.2 mA    37.4 mA
-Time from EN rising to VOUT within 1 %, 10 mA      200 us      82.0 us    94.0 us    72.3 us
-Time from VIN at 1.62 V to VOUT within 1 %, 10 mA  100 us      79.1 us    91.9 us    67.6 us
-=================================================  ==========  =========  =========  =========
+=================================================================  ==========  =========  =========  =========
+Figure                                                             Limit       tt         slow       fast
+=================================================================  ==========  =========  =========  =========
+Peak VIN current, no load, VIN ramp of 1 us, VREF rising with VIN  40 mA       24.3 mA    20.2 mA    28.9 mA
+Peak VIN current, no load, VIN ramp of 1 ms, VREF rising with VIN  40 mA       18.1 mA    20.3 mA    13.5 mA
+Peak VIN current, no load, EN rising                               40 mA       24.2 mA    20.2 mA    37.4 mA
+Time from EN rising to VOUT within 1 %, 10 mA                      200 us      82.0 us    94.0 us    72.3 us
+Time from VIN at 1.62 V to VOUT within 1 %, 10 mA                  100 us      79.1 us    91.9 us    67.6 us
+=================================================================  ==========  =========  =========  =========
+
+With VREF already at 0.6 V when VIN ramps, the spike at run release is larger at fast, and in
+mismatch samples it passes 40 mA.
 
 Before the soft start, a 10 us supply ramp at no load drew 177 mA at tt, 108 mA at slow and
 171 mA at fast into the output capacitor (extracted core).
@@ -124,9 +127,10 @@ Before the soft start, a 10 us supply ramp at no load drew 177 mA at tt, 108 mA 
 Trim
 ----
 
-The code sets the bank in series with the feed-forward resistor. Code 0 gives the largest
-summing gain from ffo and code 15 the smallest. TRIM[3:0] is static, and a change of code moves
-the DC output by at most 1.04 mV (modes bench, fast, CI run of ad7914a, extracted core).
+The code sets the bank in series with the feed-forward resistor. Each set bit shorts its part
+of the bank, so code 15 gives the largest summing gain from ffo and code 0 the smallest.
+TRIM[3:0] is static, and a change of code moves the DC output by at most 1.04 mV (modes bench,
+fast, CI run of ad7914a, extracted core).
 
 Production trim
 ~~~~~~~~~~~~~~~

@@ -298,3 +298,10 @@ their schematics, unless a row names another run.
      - CI wall time
      - Fixed. The CI run of ad7914a took 1066 s on 8 cores; the longest runs are the three whole_logic
        transients, about 7 minutes each.
+   * - 30
+     - The datasheet gave the trim direction reversed, and the VIN-ramp inrush rows left out that
+       VREF rises with VIN.
+     - low
+     - Both corrected in the documents, with the larger spike when VREF is present.
+     - no bench
+     - Fixed in the documents.

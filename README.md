@@ -98,11 +98,14 @@ Project rows in signoff/padripple.toml, from the same CI run (extracted core).
 | VIN current with EN low, VOUT discharged (uA) | at most 1 | 0.003 | 0.0007 | 0.49 |
 | EN falling to VOUT below 0.1 V, no load (ms) | at most 5 | 2.91 | 3.28 | 2.64 |
 | EN rising to VOUT within 1 %, 10 mA (us) | at most 200 | 82.0 | 94.0 | 72.3 |
-| Peak VIN current, no load, VIN ramp of 1 us (mA) | at most 40 | 24.3 | 20.2 | 28.9 |
-| Peak VIN current, no load, VIN ramp of 1 ms (mA) | at most 40 | 18.1 | 20.3 | 13.5 |
+| Peak VIN current, no load, VIN ramp of 1 us, VREF rising with VIN (mA) | at most 40 | 24.3 | 20.2 | 28.9 |
+| Peak VIN current, no load, VIN ramp of 1 ms, VREF rising with VIN (mA) | at most 40 | 18.1 | 20.3 | 13.5 |
 | Peak VIN current, no load, EN rising (mA) | at most 40 | 24.2 | 20.2 | 37.4 |
 | Bias current after EN rises 20 us after a 1 us ramp, over its operating point | at least 0.95 | 0.9999 | 0.9999 | 1.0000 |
 | Start guard released at the end of every start case (flag) | 1 | 1 | 1 | 1 |
+
+With VREF already at 0.6 V when VIN ramps, the spike at run release is larger at fast, and in
+mismatch samples it passes 40 mA.
 
 Before the soft start, a 10 us supply ramp at no load drew 177 mA of inrush at tt, 108 mA at slow
 and 171 mA at fast (extracted core). The planted faults divider_switch_missing (the VIN/3
