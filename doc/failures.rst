@@ -423,11 +423,11 @@ Cancellation depth lost to VIN ripple on VREF
 ---------------------------------------------
 
 With EN and the soft start in, the trimmed rejection at 1 MHz and 10 mA fell from 79.1 to 64.0 dB
-at tt (trim bench, extracted core), the same in every mismatch sample. We traced it with
+at tt (trim bench, extracted core), the same in every mismatch sample. It was traced with
 ``sweeps/trace_cancellation.py``, which rebuilds the trim bench's deck with one part taken out at a
 time and reads the cancelling path at 1 MHz. The miss is the angle by which the feed-forward part
 of VOUT/VIN misses exact antiphase with the rest. A magnitude-only trim reaches about the FF_EN-low
-rejection plus 20 log10(1/|sin miss|). Run at tt, 10 mA, on the trim bench's cells of 568864e
+rejection plus ``20 log10(1/|sin miss|)``. Run at tt, 10 mA, on the trim bench's cells of 568864e
 (extracted core, plain ngspice through the script, outside CI):
 
 .. list-table::
@@ -645,3 +645,13 @@ clear landing for VSS"), so the fault's build failed, which is no catch. The pat
 foot's wire where it was and runs it straight to the switch's old VSS landing. The copy builds and
 reads 4.4 uA of standby current at tt and 5.8 uA at fast (faults check of the CI run of bd5f255,
 extracted core), so the standby row still catches it. The sa_no_cf patch needed its context lines moved to the new R_ff0 lines.
+
+whole_logic queued behind the project's other rows
+--------------------------------------------------
+
+The CI run of 1ca126e took 1239 s on 8 cores, above the 20 minutes it must keep. Its spec check
+took 975 s, and the three whole_logic transients set that: they ran 504 s each, but started
+464 s into the check, because their rows stood after eleven of the project's own rows and
+signoff starts runs in row order. The bench list's order, which a comment said put the longest
+runs first, does not set it. whole_logic's rows now lead the project's rows, so its runs queue
+right behind the included rows' runs. No row or limit changed.
